@@ -1,0 +1,64 @@
+# isar build and checks
+
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := bias tia preamp latch dac_unit trim_dac
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+LOGIC := build/rtl/sar_logic.vvp
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SEED ?= 7
+
+.PHONY: all netlists logic typ corners trim model datasheet test pending clean
+
+all: netlists logic
+
+netlists: $(NETLISTS) spice/dac_array.spice
+
+logic: $(LOGIC)
+
+# netlist a leaf cell
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o build/xschem -N $*.spice $<
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+spice/dac_array.spice: spice/make_dac_array.py
+	python3 spice/make_dac_array.py > $@.tmp && mv $@.tmp $@
+
+# compile the sequencer for d_cosim
+$(LOGIC): rtl/sar_logic.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+typ: all
+	signoff sim signoff/isar.toml sweep --corner tt
+	@grep -h "^conversion\|code_error_lsb\|supply_ua" build/signoff/isar.sim.sweep/spec/sweep/tt/run.log
+
+corners: all
+	signoff sim signoff/isar.toml sweep_trim decision loop dnl offset noise tia preamp latch
+
+trim: all
+	python3 benches/offset.py --trim-only --corner tt --seed $(SEED)
+
+model:
+	@echo "make model: the error and noise model is not built yet (listed in signoff/pending)"; exit 1
+
+datasheet:
+	@echo "make datasheet: the datasheet is not built yet (listed in signoff/pending)"; exit 1
+
+test: all
+	python3 -m pytest -v tests
+	@status=0; for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || status=1; \
+	done; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+pending:
+	@echo "== signoff/pending (open items)"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,139 @@
+* latch block testbench
+
+.param period=250n
+.param nfine=61
+
+* feed the supply and the 4 MHz clock
+vvdd vdd 0 {vdd}
+vclk clk 0 pulse(0 {vdd} 100n 0.1n 0.1n 124.9n {period})
+
+* set the input difference of each strobe
+* Strobes 0 to 60 sweep from -3 mV to +3 mV in 0.1 mV steps at 0.5 V below vdd.
+* Strobes 61 to 66 give -5 mV and +5 mV at 0.4, 0.5 and 0.6 V below vdd, and
+* strobes 67 and 68 give -50 mV and +50 mV, so every one of them flips cmp.
+.func strobe() {floor(time/period)}
+.func extra() {strobe() - nfine}
+.func sgn() {2*(extra() - 2*floor(extra()/2)) - 1}
+.func pair() {floor(extra()/2)}
+.func diff() {strobe() < nfine ? -3m + 0.1m*strobe() : sgn()*(pair() < 3 ? 5m : 50m)}
+.func drop() {strobe() < nfine ? 0.5 : (pair() == 0 ? 0.4 : (pair() == 2 ? 0.6 : 0.5))}
+bsrcp srcp 0 v={vdd - drop() + diff()/2}
+bsrcn srcn 0 v={vdd - drop() - diff()/2}
+
+* drive the inputs through the preamp's output resistance
+rsrcp srcp inp 50k
+rsrcn srcn inn 50k
+cinp inp 0 10f
+cinn inn 0 10f
+
+xdut vdd 0 clk inp inn cmp rdy latch
+
+* load the outputs like the logic
+ccmp cmp 0 10f
+crdy rdy 0 10f
+
+.control
+set num_threads=1
+save v(clk) v(cmp) v(rdy) i(vvdd)
+let nstrobe = 69
+let per = 250e-9
+let tstop = nstrobe*per
+echo "running $&nstrobe strobes"
+tran 0.05n $&tstop
+
+* measure delay and cmp lead for the 5 mV strobes
+let k = 61
+let delay = 0
+let lead = 1
+while k < 67
+  let tstart = k*per + 100e-9
+  meas tran trdy when v(rdy)=0.9 rise=1 from=$&tstart
+  meas tran tcmp when v(cmp)=0.9 cross=1 from=$&tstart
+  let d = trdy - tstart - 0.05e-9
+  if d > delay
+    let delay = d
+  end
+  if trdy - tcmp < lead
+    let lead = trdy - tcmp
+  end
+  let k = k + 1
+end
+let delay_ns = delay*1e9
+let cmp_lead_ns = lead*1e9
+echo "delay_ns = $&delay_ns"
+echo "cmp_lead_ns = $&cmp_lead_ns"
+
+* measure static current after a decision and in reset
+meas tran i_hold avg i(vvdd) from=16.40u to=16.47u
+meas tran i_reset avg i(vvdd) from=16.52u to=16.59u
+let supply_ua = -1e6*i_hold
+if i_reset < i_hold
+  let supply_ua = -1e6*i_reset
+end
+echo "supply_ua = $&supply_ua"
+
+* count rdy edges and check cmp in every strobe
+linearize v(rdy) v(cmp) v(clk)
+let dt = 0.05e-9
+let rdyhi = v(rdy) gt 0.9
+let npts = length(rdyhi)
+let double_rdy = 0
+let wrong = 0
+let missing = 0
+let slowest = 0
+let k = 0
+while k < nstrobe
+  let i0 = floor(k*per/dt) + 1
+  let i1 = floor((k + 1)*per/dt) - 2
+  if i1 > npts - 2
+    let i1 = npts - 2
+  end
+  let seg = rdyhi[i0,i1]
+  let prev = rdyhi[i0 - 1,i1 - 1]
+  let rise = seg gt prev
+  let edges = mean(rise)*length(rise)
+
+  * find the first rdy edge after the strobe
+  let index = vector(length(rise))
+  let first = vecmin(rise*index + (1 - rise)*1e9)
+  let settle_ns = (i0 + first)*dt*1e9 - (k*per + 100e-9)*1e9
+  if edges > 0.5
+    if settle_ns > slowest
+      let slowest = settle_ns
+    end
+  end
+  if k < 61
+    let vdiff = -3e-3 + 0.1e-3*k
+  else
+    let e = k - 61
+    let vdiff = (2*(e - 2*floor(e/2)) - 1)*5e-3
+    if e > 5
+      let vdiff = (2*(e - 2*floor(e/2)) - 1)*50e-3
+    end
+  end
+  let isample = floor((k*per + 220e-9)/dt)
+  let c = v(cmp)[isample]
+  if edges > 1.5
+    let double_rdy = double_rdy + 1
+  end
+  if edges < 0.5
+    if abs(vdiff) > 4.99e-3
+      let missing = missing + 1
+    end
+  else
+    if abs(vdiff) > 1.01e-3
+      if (c gt 0.9) ne (vdiff gt 0)
+        let wrong = wrong + 1
+      end
+    end
+  end
+  let vdiff_mv = vdiff*1e3
+  echo "strobe $&k input $&vdiff_mv mV, $&edges rdy edges, first after $&settle_ns ns, cmp $&c V"
+  let k = k + 1
+end
+echo "double_rdy = $&double_rdy"
+echo "wrong = $&wrong"
+echo "missing = $&missing"
+echo "slowest_rdy_ns = $&slowest"
+.endc
+.end

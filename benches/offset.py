@@ -1,0 +1,94 @@
+#!/usr/bin/env python3
+"""Offset before and after the production trim."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from tester import CELLS, ROOT, SimulationError, Tester
+
+from isar.transition import TransitionError, offset_na
+from isar.trim import TARGET_UA, TrimLogError, production_trim
+
+TRIM_TEMP = 27.0
+STEP_UA = 0.03125
+
+
+def standalone(corner, seed):
+    """Header and netlist for a run by hand, as the sign-off tool would make them at tt."""
+    if corner != "tt":
+        raise SimulationError("a run by hand is at tt only; other corners run through signoff")
+    folder = ROOT / "build" / "trim" / f"seed{seed}"
+    folder.mkdir(parents=True, exist_ok=True)
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    header = folder / "header.spice"
+    header.write_text(f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt_mm\n"
+                      f".option seed={seed}\n.temp 27\n.param vdd=1.8\n")
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join((ROOT / "build" / "xschem" / f"{cell}.spice").read_text() for cell in CELLS))
+    return Tester(folder, header, netlist, 1.8, 27.0, "trim")
+
+
+def measure_near(tester, code, expected_ua):
+    """Fine ramp around an expected transition, and the coarse one first where that misses."""
+    try:
+        return tester.transition(code, around_ua=expected_ua)
+    except TransitionError:
+        return tester.transition(code)
+
+
+def trim(tester, log_name):
+    """Production trim on the simulated core; the codes beside the flip get a fine ramp around the target."""
+
+    return production_trim(tester.decide, lambda code: measure_near(tester, code, TARGET_UA), tester.folder / log_name)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--trim-only", action="store_true", help="trim one sample at tt and print the result")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--seed", type=int, default=7)
+    args = parser.parse_args()
+
+    try:
+        tester = standalone(args.corner, args.seed) if args.trim_only else Tester.from_environment()
+
+        # untrimmed transition
+        print("offset: untrimmed transition", flush=True)
+        untrimmed = tester.transition(0)
+        pre = offset_na(untrimmed)
+
+        # trim at the corner's own temperature
+        print("offset: production trim", flush=True)
+        chosen = trim(tester, "tester.log")
+        post = chosen.error_na
+
+        if args.trim_only:
+            print(f"pre-trim offset {pre:+.1f} nA, trim code {chosen.code}, post-trim offset {post:+.1f} nA")
+            return 0
+
+        # trim at 27 C, check at the corner
+        if tester.temp == TRIM_TEMP:
+            code27, post27 = chosen.code, post
+        else:
+            print("offset: trim at 27 C", flush=True)
+            code27 = trim(tester.at_temperature(TRIM_TEMP, "trim27"), "tester27.log").code
+            post27 = offset_na(measure_near(tester, code27, untrimmed - code27 * STEP_UA))
+    except (SimulationError, TransitionError, TrimLogError) as error:
+        print(f"offset: {error}", file=sys.stderr)
+        return 1
+
+    print(f"pre_signed_na = {pre:.2f}")
+    print(f"post_signed_na = {post:.2f}")
+    print(f"post27_signed_na = {post27:.2f}")
+    print(f"trim_code = {chosen.code}")
+    print(f"trim27_code = {code27}")
+    print(f"pre_na = {abs(pre):.2f}")
+    print(f"post_na = {abs(post):.2f}")
+    print(f"post27_na = {abs(post27):.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,90 @@
+isar conversion sweep at trim 0
+.include $ROOT/spice/isar.spice
+
+* supplies and references
+vdd vdd 0 {vdd}
+vss vss 0 0
+vcmsrc vcmsrc 0 0.9
+rcm vcmsrc vcm 1k
+iref vdd iref 2u
+ibias vdd ibias 10u
+
+* sense current source
+* Conversion k starts at its LOAD edge, 1.125 us + k x 2.5 us after clk starts. Each input
+* settles after the previous DONE edge and 225 ns ahead of that LOAD edge.
+* The source returns to its own 0.9 V node, so that its current does not flow through the vcm pin.
+vreturn return 0 0.9
+isense return iin pwl(0 0.1u
++ 3.400u 0.1u 3.410u 4.425u 5.900u 4.425u 5.910u 10.05u 8.400u 10.05u 8.410u 15.9u
++ 10.90u 15.9u 10.91u 21.525u 13.40u 21.525u 13.41u 27.375u 15.90u 27.375u 15.91u 31.9975u
++ 18.40u 31.9975u 18.41u 37.575u 20.90u 37.575u 20.91u 43.2u 23.40u 43.2u 23.41u 48.8u
++ 25.90u 48.8u 25.91u 54.675u 28.40u 54.675u 28.41u 63.65u)
+rsource iin return 1meg
+csource iin return 2p
+
+* clock, reset and trim pins
+vclk clksrc 0 pulse(0 {vdd} 124.5n 1n 1n 124n 250n)
+rclk clksrc clk 50
+vrst rstsrc 0 pwl(0 0 500n 0 501n {vdd})
+rrst rstsrc rst_n 1k
+rt4 t4 0 1k
+rt3 t3 0 1k
+rt2 t2 0 1k
+rt1 t1 0 1k
+rt0 t0 0 1k
+
+xdut vdd vss iin iref ibias vcm clk rst_n t4 t3 t2 t1 t0
++ code7 code6 code5 code4 code3 code2 code1 code0 eoc isar
+
+.control
+save v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(eoc) i(vdd) v(clk) v(rst_n)
+tran 0.5n 31.2u
+
+* read each conversion at its eoc pulse
+let inputs = vector(12)
+let inputs[0] = 0.4
+let inputs[1] = 17.7
+let inputs[2] = 40.2
+let inputs[3] = 63.6
+let inputs[4] = 86.1
+let inputs[5] = 109.5
+let inputs[6] = 127.99
+let inputs[7] = 150.3
+let inputs[8] = 172.8
+let inputs[9] = 195.2
+let inputs[10] = 218.7
+let inputs[11] = 254.6
+let ideal = floor(inputs)
+let worst = 0
+let k = 0
+while k < 12
+  let n = k + 1
+  meas tran teoc when v(eoc)=0.85 rise=$&n
+  let at = teoc + 50n
+  meas tran b7 find v(code7) at=$&at
+  meas tran b6 find v(code6) at=$&at
+  meas tran b5 find v(code5) at=$&at
+  meas tran b4 find v(code4) at=$&at
+  meas tran b3 find v(code3) at=$&at
+  meas tran b2 find v(code2) at=$&at
+  meas tran b1 find v(code1) at=$&at
+  meas tran b0 find v(code0) at=$&at
+  let code = 128*(b7 gt 0.85) + 64*(b6 gt 0.85) + 32*(b5 gt 0.85) + 16*(b4 gt 0.85)
+  let code = code + 8*(b3 gt 0.85) + 4*(b2 gt 0.85) + 2*(b1 gt 0.85) + (b0 gt 0.85)
+  let error = abs(code - ideal[k])
+  if error > worst
+    let worst = error
+  end
+  let input_lsb = inputs[k]
+  let ideal_code = ideal[k]
+  echo "conversion $&n at $&teoc s: input $&input_lsb LSB, code $&code, ideal $&ideal_code"
+  let k = k + 1
+end
+
+* figures
+meas tran supply avg i(vdd) from=1u to=31u
+let supply_ua = -supply*1e6
+echo "code_error_lsb = $&worst"
+echo "supply_ua = $&supply_ua"
+.endc
+.end

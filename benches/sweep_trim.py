@@ -1,0 +1,67 @@
+#!/usr/bin/env python3
+"""Conversion sweep after the production trim."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from offset import trim
+from tester import KIT_CELLS, ROOT, SimulationError, Tester
+
+from isar.transition import TransitionError
+from isar.trim import TrimLogError
+
+
+def sweep_deck(tester, code):
+    """The conversion sweep deck with the trim pins tied to the chosen code."""
+    folder = tester.folder
+    logic = folder / "sar_logic.vvp"
+    logic.unlink(missing_ok=True)
+    logic.symlink_to(ROOT / "build" / "rtl" / "sar_logic.vvp")
+    # ngspice lowers the case of sim_args, so the logic is reached through a link in the run folder
+    top = (ROOT / "spice" / "isar.spice").read_text().replace("$ROOT/build/rtl/sar_logic.vvp", "./sar_logic.vvp")
+    top = top.replace(".include isar_analog.spice", f".include {ROOT}/spice/isar_analog.spice")
+    (folder / "isar.spice").write_text(top)
+
+    lines = (ROOT / "benches" / "sweep.sp").read_text().splitlines()
+    deck = [f"isar sweep at trim code {code}", tester.header, f".include {tester.netlist}",
+            f".include {os.environ.get('PDK_ROOT', '/opt/pdk')}/{KIT_CELLS}"]
+    for line in lines[1:]:
+        if line.startswith(".include $ROOT/spice/isar.spice"):
+            line = f".include {folder / 'isar.spice'}"
+        elif match := re.match(r"rt(\d) t\d 0 1k", line):
+            bit = int(match[1])
+            line = f"vt{bit} t{bit}src 0 {((code & 31) >> bit & 1) * tester.vdd:g}\nrt{bit} t{bit}src t{bit} 1k"
+        deck.append(line)
+    return "\n".join(deck) + "\n"
+
+
+def main():
+    try:
+        tester = Tester.from_environment(label="sweep_trim")
+        print("sweep_trim: production trim", flush=True)
+        chosen = trim(tester, "tester.log")
+        print(f"sweep_trim: trim code {chosen.code}, offset {chosen.error_na:+.1f} nA", flush=True)
+
+        print("sweep_trim: conversion sweep", flush=True)
+        (tester.folder / "sweep.sp").write_text(sweep_deck(tester, chosen.code))
+        result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=tester.folder, capture_output=True, text=True)
+        text = result.stdout + result.stderr
+        (tester.folder / "sweep.log").write_text(text)
+        figure = re.search(r"(?m)^code_error_lsb = (\S+)$", text)
+        if result.returncode != 0 or re.search(r"(?im)^\s*error|failed", text) or not figure:
+            raise SimulationError(f"the sweep failed: see {tester.folder / 'sweep.log'}")
+    except (SimulationError, TransitionError, TrimLogError) as error:
+        print(f"sweep_trim: {error}", file=sys.stderr)
+        return 1
+
+    print("\n".join(re.findall(r"(?m)^conversion .*$", text)))
+    print(f"trim_code = {chosen.code}")
+    print(f"code_error_lsb = {float(figure[1]):g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading it against the specification. No circuit was
+simulated in the review. Each finding below was worked into the plan, and the table names the test or
+run that now covers it. Figures quoted in the covering runs are those of the runs named in the README.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With Iin = 0 at code 128 the output of a plain stage stops near 1.55 V at 1.71 V supply.
+       A diode-connected pfet_01v8 needs about 1.05 V to pass 17 to 50 uA, so the loop opens and
+       the summing node falls out of the DAC's headroom within 30 ns.
+     - serious
+     - NMOS and PMOS clamps whose gates are set by replica devices in the bias cell, so each
+       conducts about 0.4 V from vcm at every corner.
+     - tia block bench: 64 uA forced into each clamp at 1.71 V, output at least 0.15 V from both
+       rails (rows tia_clamp_low and tia_clamp_high).
+   * - 2
+     - A 20 MHz op-amp cannot give 60 degrees at ff_hot and settle from the clamp level to
+       1.25 mV within 230 ns at ss_cold with 2.3 to 3 pF on the summing node.
+     - serious
+     - GBW of at least 50 MHz at the slowest corner, second pole above twice GBW, Cf about 0.8 pF.
+     - loop bench (row phase_margin) and decision bench (row decision) at the five corners.
+   * - 3
+     - With about 10 uA in a clamp, the clamp's resistance moves a feedback pole through
+       crossover and the margin falls to 36 to 38 degrees.
+     - serious
+     - The loop bench adds runs with 1, 3, 10 and 30 uA in each clamp, held to 45 degrees.
+     - loop bench, row phase_margin_clamped.
+   * - 4
+     - tt, ss_cold and ff_hot miss the worst crossings: 54 degrees at slow, hot, low passives and
+       209 of 230 ns at slow, hot, high passives.
+     - serious
+     - Five corners, with res_high_po and MIM varied apart from the FETs.
+     - every row at tt, ss_cold, ss_hot_lowrc, ss_hot_highrc and ff_hot; the runs at the
+       crossings outside CI are still open (signoff/pending).
+   * - 5
+     - An eight-unit reference diode scales all 128 units at code 128 by its own mismatch, about
+       79 nA sigma, and threatens the trim range and the full-scale gain.
+     - serious
+     - Reference of 128 unit devices (32 strings of 4), cascoded at the units' drain voltage.
+     - offset and sweep_trim benches; the dnl bench prints the gain error.
+   * - 6
+     - The preamplifier's output common-mode window of 1.2 to 1.45 V cannot hold, because R moves
+       by 1.255 between ff_hot and ss_cold with a fixed bias.
+     - serious
+     - Window of 0.4 to 0.6 V below vdd, 5.0 gain per stage at tt, latch qualified over the window.
+     - preamp bench at the five corners (rows preamp_gain and preamp_common_mode), latch bench.
+   * - 7
+     - Counting one run per bench hid a CI time of over 50 minutes.
+     - serious
+     - CPU time stated per run, sample counts reduced, the trim scans the code once and measures
+       only the two codes beside the flip.
+     - the CI time of the whole run, recorded in the README.
+   * - 8
+     - rdy from a NAND of the latch outputs rises before a near-balanced comparison resolves.
+     - minor
+     - rdy from a mutual-exclusion filter on the latch outputs (see case 1 of the second review).
+     - logic bench with an unresolved comparison; sweep input at 127.99 LSB; latch bench.
+   * - 9
+     - The decision budget started below the clamp level and left out the preamplifier delay.
+     - minor
+     - Budget from the clamp level, after 5 ns latch, 3 ns logic and 11 ns preamplifier.
+     - decision bench.
+   * - 10
+     - eoc was defined both as a pulse on a code change and as a pulse every conversion.
+     - minor
+     - eoc is high for one cycle after every conversion.
+     - logic bench, two conversions of the same input in a row.
+   * - 11
+     - A step from 255 to 0 with a negative residue needs a negative input current.
+     - minor
+     - Steps between codes 1 and 255 in both directions.
+     - decision bench.
+   * - 12
+     - At code 255 a residue of 0.5 LSB is 0.2 % of the DAC current, so a mirror error flips a
+       decision although the latch recovers.
+     - minor
+     - The decision bench measures the static threshold at the target code and sets the residue
+       around it.
+     - decision bench.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 26 40
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - Both StrongARM outputs fall together near balance, so an XOR of the buffered outputs can
+       pulse twice for one decision and the sequencer skips a bit (code 192 for 128).
+     - rdy comes from a mutual-exclusion filter that switches only once the latch outputs differ
+       by about a threshold voltage.
+     - latch bench: fine sweep of the input through zero, row latch_double_rdy; decision bench,
+       row decision_balanced_rdy.
+   * - 2
+     - A reset released a few nanoseconds after a clk edge coincides with the rdy edge, so some
+       sequencer registers leave reset and others do not.
+     - Reset is asserted at once and released inside the macro through two flip-flops clocked by rdy.
+     - logic bench: release at the same instant as a rdy edge, then every conversion checked.
+       Recovery and removal in the OpenROAD flow are open with the flow (signoff/pending).
+   * - 3
+     - The offset rows have only an upper limit, so a signed offset of -150 nA passes 62.5 nA.
+     - The judged figures are magnitudes and the worst is taken by magnitude; the signed offset is
+       printed beside them. The model's threshold error must follow the same rule when the model
+       is built.
+     - tests/test_transition.py (unequal signed values in both orders); offset bench prints
+       pre_na, post_na and post27_na as magnitudes.

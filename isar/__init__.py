@@ -1,0 +1,1 @@
+"""isar converter: production trim and measurement code."""

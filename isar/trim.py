@@ -1,0 +1,124 @@
+"""Production trim."""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+TARGET_UA = 32.000
+CODE_MIN = -16
+CODE_MAX = 15
+HEADER = ("code", "transition_ua")
+
+
+class TrimLogError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Candidate:
+    code: int
+    transition_ua: float
+
+    @property
+    def error_na(self):
+        return (self.transition_ua - TARGET_UA) * 1000.0
+
+
+def parse_log(text, source="tester log"):
+    """Read a tester log of trim codes and their measured mid-scale transitions."""
+    candidates, header_seen = [], False
+    for number, raw in enumerate(text.splitlines(), start=1):
+        line = raw.split("#", 1)[0].strip()
+        if not line:
+            continue
+        words = line.split()
+        if not header_seen:
+            if tuple(words) != HEADER:
+                raise TrimLogError(f"{source}, line {number}: expected the header '{' '.join(HEADER)}', found '{raw.strip()}'")
+            header_seen = True
+            continue
+        if len(words) != 2:
+            raise TrimLogError(f"{source}, line {number}: expected a code and a transition, found '{raw.strip()}'")
+        try:
+            code, transition = int(words[0]), float(words[1])
+        except ValueError:
+            raise TrimLogError(f"{source}, line {number}: cannot read '{raw.strip()}'") from None
+        if not CODE_MIN <= code <= CODE_MAX:
+            raise TrimLogError(f"{source}, line {number}: trim code {code} is outside {CODE_MIN} to {CODE_MAX}")
+        if not 0.0 < transition < 64.0:
+            raise TrimLogError(f"{source}, line {number}: transition {transition} uA is outside the input range")
+        if any(one.code == code for one in candidates):
+            raise TrimLogError(f"{source}, line {number}: trim code {code} appears twice")
+        candidates.append(Candidate(code, transition))
+    if not header_seen:
+        raise TrimLogError(f"{source}: no header, the log is empty")
+    if not candidates:
+        raise TrimLogError(f"{source}: the log has a header but no measurements")
+    return candidates
+
+
+def pick(candidates):
+    """The candidate whose transition lies closest to the target, to 1 pA; ties go to the smaller code magnitude."""
+    if not candidates:
+        raise TrimLogError("no candidates to pick from")
+    return min(candidates, key=lambda one: (round(abs(one.transition_ua - TARGET_UA), 6), abs(one.code), one.code))
+
+
+def write_log(path, candidates):
+    lines = [" ".join(HEADER)] + [f"{one.code} {one.transition_ua:.6f}" for one in candidates]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def trim_from_log(path):
+    return pick(parse_log(Path(path).read_text(), str(path)))
+
+
+def main(argv=None):
+    import sys
+
+    args = sys.argv[1:] if argv is None else argv
+    if len(args) != 1:
+        print("usage: python3 -m isar.trim TESTER_LOG", file=sys.stderr)
+        return 2
+    try:
+        chosen = trim_from_log(args[0])
+    except (OSError, TrimLogError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    print(f"trim code {chosen.code}, transition {chosen.transition_ua:.4f} uA, offset {chosen.error_na:+.1f} nA")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
+
+
+def scan_flip(decide):
+    """First code from -16 upwards whose decision at the target input is 1, or None.
+
+    decide(codes) returns the decisions at TARGET_UA for codes in rising order. Positive trim adds
+    current into the summing node, so the decisions must rise with the code.
+    """
+    codes = list(range(CODE_MIN, CODE_MAX + 1))
+    decisions = list(decide(codes))
+    if len(decisions) != len(codes):
+        raise TrimLogError(f"the scan returned {len(decisions)} decisions for {len(codes)} codes")
+    flip = next((index for index, one in enumerate(decisions) if one == 1), None)
+    if flip is not None and any(one != 1 for one in decisions[flip:]):
+        raise TrimLogError(f"the scan is not monotonic: {decisions}")
+    return None if flip is None else codes[flip]
+
+
+def neighbours(flip):
+    """The two codes beside the flip, whose transitions straddle the target."""
+    if flip is None:
+        return [CODE_MAX - 1, CODE_MAX]
+    if flip == CODE_MIN:
+        return [CODE_MIN, CODE_MIN + 1]
+    return [flip - 1, flip]
+
+
+def production_trim(decide, measure, log_path):
+    """Scan the code at the target input, measure the codes beside the flip, log them, pick from the log."""
+    codes = neighbours(scan_flip(decide))
+    write_log(log_path, [Candidate(code, measure(code)) for code in codes])
+    return trim_from_log(log_path)
