@@ -9,7 +9,7 @@ LOGIC := build/rtl/sar_logic.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEED ?= 7
 
-.PHONY: all netlists logic typ corners trim model datasheet test pending clean
+.PHONY: all netlists logic generated typ corners trim model datasheet test pending clean
 
 all: netlists logic
 
@@ -26,6 +26,12 @@ build/xschem/%.spice: xschem/%.sch
 
 spice/dac_array.spice: spice/make_dac_array.py
 	python3 spice/make_dac_array.py > $@.tmp && mv $@.tmp $@
+
+# retype the schematics and the DAC array, and fail if they differ from the committed ones
+generated:
+	python3 xschem/draw/all.py
+	python3 spice/make_dac_array.py > spice/dac_array.spice
+	git diff --exit-code --stat -- xschem spice
 
 # compile the sequencer for d_cosim
 $(LOGIC): rtl/sar_logic.sv
@@ -48,7 +54,7 @@ model:
 datasheet:
 	@echo "make datasheet: the datasheet is not built yet (listed in signoff/pending)"; exit 1
 
-test: all
+test: generated all
 	python3 -m pytest -v tests
 	@status=0; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \

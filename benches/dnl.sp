@@ -6,6 +6,7 @@ xcore vdd vss vcm sum sum iref ibias tia_out b7 b6 b5 b4 b3 b2 b1 b0 b7_n b6_n b
 .param mc_mm_switch=1
 
 .control
+echo "dnl: starting"
 * Vectors made before the first analysis live in the constants plot, so every later plot sees them.
 let vsup = @vdd[dc]
 let codes = vector(16)

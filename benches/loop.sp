@@ -10,6 +10,7 @@ cinject inm inject 1
 vinject inject 0 dc 0 ac 1
 
 .control
+echo "loop: starting"
 * Vectors made before the first analysis live in the constants plot, so every later plot sees them.
 let vsup = @vdd[dc]
 let worst_open = 360
@@ -31,6 +32,8 @@ let fc_mhz = 0
 let dc_phase = 0
 let clamp_ua = 0
 
+* The loop gain is taken at its last 0 dB crossing, because near ss_cold it can stay close to 0 dB
+* over a wide band. Its phase at 1 Hz fixes the turn of the unwrapped phase.
 * Each case sets the code (0 or 255) and the sense current. The clamp cases pick the current that
 * puts 1, 3, 10 or 30 uA through a clamp, taking Rf from the slope at balance.
 let k = 0
@@ -91,13 +94,13 @@ while k < 10
   end
   alter @isense[dc] = balance + sign * residue
 
-  ac dec 40 10k 2g
+  ac dec 40 1 2g
   let loopgain = -v(sum) / v(inm)
   let magnitude = db(loopgain)
   let phase = 180 / pi * cph(loopgain)
-  meas ac crossover when magnitude=0
+  meas ac crossover when magnitude=0 cross=last
   meas ac phase_at find phase at=crossover
-  let margin = 180 + phase_at - phase[0]
+  let margin = 180 + phase_at - 360 * floor(phase[0] / 360 + 0.5)
   let dc_phase = phase[0]
   let fc_mhz = crossover / 1e6
   let clamp_ua = clamp * 1e6

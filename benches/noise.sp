@@ -8,6 +8,7 @@ xcore vdd vss vcm sum sum iref ibias tia_out b7 b6 b5 b4 b3 b2 b1 b0 b7_n b6_n b
 .options sparse
 
 .control
+echo "noise: starting"
 * full-scale DAC, input balanced
 let vsup = @vdd[dc]
 foreach bit 7 6 5 4 3 2 1 0

@@ -37,6 +37,7 @@ xdut vdd vss iin iref ibias vcm clk rst_n t4 t3 t2 t1 t0
 + code7 code6 code5 code4 code3 code2 code1 code0 eoc isar
 
 .control
+echo "sweep: 12 conversions, about 31 us of transient"
 save v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(eoc) i(vdd) v(clk) v(rst_n)
 tran 0.5n 31.2u
 

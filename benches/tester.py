@@ -18,6 +18,7 @@ SETTLE_STROBES = 4
 READ_AFTER = 100e-9
 DRIVE_DELAY = 5e-9
 MAX_STEP = 2e-9
+SCAN_STROBES = 2
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CELLS = ["bias", "tia", "preamp", "latch", "dac_unit", "trim_dac"]
 
@@ -84,6 +85,9 @@ class Tester:
             lines += [f"vt{bit} t{bit}src 0 pwl({pwl})", f"rt{bit} t{bit}src t{bit} 1k"]
         lines += [
             "xcore vdd vss iin iref ibias vcm clk d7 d6 d5 d4 d3 d2 d1 d0 t4 t3 t2 t1 t0 cmp rdy isar_analog",
+            "* The default truncation tolerance lets the latch regenerate within one coarse step and",
+            "* decide at random, so it is tightened as the XSPICE devices of the converter deck do.",
+            ".options trtol=1",
             ".control",
             "set num_threads=1",
             "save v(cmp) v(rdy)",
@@ -148,16 +152,17 @@ class Tester:
 
     # tester operations
     def decide(self, codes):
-        """Decisions at the target input for each trim code, read at the second strobe of each code.
+        """Decisions at the target input for each trim code, read at the last strobe of each code.
 
-        A trim source that is switched from its dump node to the summing node first charges its own
-        drain, about 0.3 us for 10 fF at 31 nA, so the first strobe after a code change is not used.
+        A trim source switched from its dump node to the summing node charges its drain and kicks
+        the PMOS bias line, which takes about a microsecond to recover, so each code is held for
+        SCAN_STROBES strobes.
         """
-        per_strobe = [codes[0]] * SETTLE_STROBES + [code for code in codes for _ in range(2)]
+        per_strobe = [codes[0]] * SETTLE_STROBES + [code for code in codes for _ in range(SCAN_STROBES)]
         name = f"{self.label}_scan"
         deck = self._deck(name, f"0 {TARGET_UA}u", per_strobe, len(per_strobe))
         decisions = self._run(name, deck, len(per_strobe))
-        return [decisions[SETTLE_STROBES + 2 * index + 1] for index in range(len(codes))]
+        return [decisions[SETTLE_STROBES + SCAN_STROBES * (index + 1) - 1] for index in range(len(codes))]
 
     @staticmethod
     def staircase(levels_ua):

@@ -19,7 +19,7 @@ rsrc sum vcm 1meg
 csrc sum vcm 2p
 
 * DAC drains on sum, preamp gate on out
-cdac sum 0 1p
+cdac sum 0 0.1p
 cpre out 0 30f
 iload out 0 dc {iload_dc}
 

@@ -4,6 +4,61 @@ Design notes
 These notes record each design failure met while the first cut was built, with its cause and fix,
 and the CPU time that each testbench run takes. Figures are from the schematic.
 
+CPU time of the testbenches
+---------------------------
+
+Each run uses one thread. The times are wall times of each run in a whole `signoff run` on 8 cores
+with every core busy, which is close to the CPU time of a single-threaded run. The sweep was also
+timed alone at 4.5 CPU minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Runs in CI
+     - Time per run
+     - Budget per run in the plan
+   * - sweep
+     - 1
+     - 7.8 min (4.5 min alone)
+     - 6 min
+   * - sweep_trim
+     - 5
+     - 10 min
+     - 8 min
+   * - offset
+     - 20
+     - 4.3 min at tt, up to 8.8 min elsewhere
+     - 6 min
+   * - decision
+     - 5
+     - 3.4 to 4.3 min
+     - 3 min
+   * - loop
+     - 5
+     - 2.1 to 2.5 min
+     - 1 min
+   * - dnl
+     - 20
+     - 7 to 11 s
+     - 1 min
+   * - noise
+     - 5
+     - 2 s
+     - 0.5 min
+   * - tia, preamp, latch, dac blocks
+     - 5 each
+     - 20 s, under 1 s, 54 s, 4 s
+     - none
+   * - logic
+     - 1
+     - under 1 s
+     - 1 min
+
+The sweep, sweep_trim, offset, decision and loop testbenches are over their budgets. The converter
+transient needs trtol = 1 for correct latch decisions, which costs time, and the offset testbench runs
+a second trim at 27 C at every corner other than tt.
+
 Transimpedance stage and bias
 -----------------------------
 
@@ -27,6 +82,14 @@ Clamp onset moved to 0.2 V
 
 Op-amp offset
    The 16/0.5 PMOS mirror gave 1.99 mV sigma. A 32/1 mirror gives 1.19 mV (30 samples at tt).
+
+Margin lost with the real DAC on the summing node
+   The stage was designed with 1 pF standing for the DAC's drains on the summing node. The DAC puts
+   only its eight steering drains there, so the feedback factor at high frequency rose towards
+   Cf / (Cf + 2 pF), and the converter loop bench gave 25 degrees at ss_cold and 49 degrees at
+   ss_hot_highrc. A 1.5 pF MIM capacitor from the summing node to vss inside the tia restores the
+   design point: 112 degrees at ss_cold and 104 degrees at ss_hot_highrc, with settling of 119 ns at
+   ss_cold and noise of 17.2 nA (runs of `signoff sim` on the schematic, 2026-12-24).
 
 Preamplifier and latch
 ----------------------
@@ -66,3 +129,79 @@ Finger count changes the current
 Unit drains too low
    With a cascode of L = 1.2 um the unit drains sat at 0.20 V at ss_hot_lowrc and the gain error rose
    to 0.09 %. A cascode of L = 2.5 um and a longer bias resistor put them at 0.27 to 0.35 V.
+
+Converter testbenches
+---------------------
+
+Source current through the vcm pin
+   The first benches returned the sense source, with its 1 MOhm and 2 pF, to the vcm pin, which the
+   bench drives through 1 kOhm. Up to 64 uA then moved vcm by up to 64 mV, and in the loop bench the
+   injected signal moved vcm with the output, which inverted the measured loop gain. The source now
+   returns to a bench node of its own at 0.9 V, and vcm carries no current.
+
+Latch decisions at random in coarse time steps
+   In a transient of the core alone, the latch decided 1 with -190 mV at its input on some strobes.
+   With the default truncation tolerance ngspice took steps of up to the maximum step across the
+   regeneration, which lasts about 100 ps. The converter deck has XSPICE devices, which make ngspice
+   use trtol = 1, and decided correctly. The decks of the command testbenches now set trtol = 1. A
+   reduced deck of the latch alone decides correctly at steps of 0.5 and 2 ns with trtol = 1.
+
+Trim scan settling
+   A trim source switched from its dump node to the summing node first charges its drain and kicks
+   the PMOS bias line. The scan therefore holds each trim code for two strobes and reads the second.
+
+Loop gain reference phase
+   The first loop bench started at 10 kHz, where the 1 MOhm and 2 pF of the source already take 39
+   degrees, and took the margin against that phase. The sweep now starts at 1 Hz and the margin is
+   read at the last 0 dB crossing.
+
+Runs at the crossings
+---------------------
+
+The shortest testbench of each front-end block was run once outside CI at the crossings that the
+specification's ranges allow, through `signoff sim ... --at`. Nothing failed there. The DAC, trim DAC
+and converter testbenches have not been run at the crossings yet, which signoff/pending lists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff, 110 C, 1.71 V
+     - tt, 0 C
+     - tt, 110 C
+   * - tia.pm_deg
+     - 87.8
+     - 105.3
+     - 99.1
+   * - tia.pm_clamp_min_deg
+     - 50.3
+     - 70.4
+     - 63.5
+   * - tia.clamp_low_margin_v
+     - 0.294
+     - 0.287
+     - 0.221
+   * - tia.clamp_high_margin_v
+     - 0.274
+     - 0.354
+     - 0.313
+   * - tia.settle_ns
+     - 115.8
+     - 87.4
+     - 138.1
+   * - preamp.gain
+     - 42.2
+     - 71.5
+     - 54.8
+   * - preamp.cm_below_vdd_v
+     - 0.457
+     - 0.492
+     - 0.527
+   * - latch.delay_ns
+     - 1.64
+     - 1.55
+     - 1.62
+   * - latch double_rdy, wrong, missing
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0

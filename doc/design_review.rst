@@ -49,8 +49,12 @@ Findings of the first review
      - An eight-unit reference diode scales all 128 units at code 128 by its own mismatch, about
        79 nA sigma, and threatens the trim range and the full-scale gain.
      - serious
-     - Reference of 128 unit devices (32 strings of 4), cascoded at the units' drain voltage.
-     - offset and sweep_trim benches; the dnl bench prints the gain error.
+     - Reference of 128 unit devices (32 strings of 4), cascoded at the units' drain voltage. This fix
+       failed in the kit's models, where a string of four carries 4 to 8 % more than a quarter unit and
+       gave 3.7 % gain error. The reference is now eight parallel units, so the finding is open again:
+       its mismatch (about 67 nA sigma at code 128) is removed by the production trim at mid-scale and
+       shows as gain error elsewhere.
+     - offset and sweep_trim benches; the dnl bench and the dac block bench print the gain error.
    * - 6
      - The preamplifier's output common-mode window of 1.2 to 1.45 V cannot hold, because R moves
        by 1.255 between ff_hot and ss_cold with a fixed bias.

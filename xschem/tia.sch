@@ -73,45 +73,49 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 600 0 0 {name=C2 model=cap_mim_m3_1 W=20 L
 C {lab_pin.sym} 300 570 2 0 {name=l37 sig_type=std_logic lab=out}
 C {lab_pin.sym} 300 630 2 0 {name=l38 sig_type=std_logic lab=sum}
 T {Cf 0.8 pF} 360 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 600 0 0 {name=C8 model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 570 2 0 {name=l39 sig_type=std_logic lab=sum}
+C {lab_pin.sym} 1800 630 2 0 {name=l40 sig_type=std_logic lab=vss}
+T {Cin about 1.5 pF. The DAC puts only its eight steering drains on sum, so without this the feedback factor nears Cf / (Cf + 2 pF) and the margin at ss_cold falls to 25 degrees.} 1860 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=M8 L=0.5 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 570 2 0 {name=l39 sig_type=std_logic lab=sum}
-C {lab_pin.sym} 580 600 0 0 {name=l40 sig_type=std_logic lab=vgn}
-C {lab_pin.sym} 620 630 2 0 {name=l41 sig_type=std_logic lab=clampn}
-C {lab_pin.sym} 620 600 2 0 {name=l42 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 570 2 0 {name=l41 sig_type=std_logic lab=sum}
+C {lab_pin.sym} 580 600 0 0 {name=l42 sig_type=std_logic lab=vgn}
+C {lab_pin.sym} 620 630 2 0 {name=l43 sig_type=std_logic lab=clampn}
+C {lab_pin.sym} 620 600 2 0 {name=l44 sig_type=std_logic lab=vss}
 T {W/L 20/0.5: low clamp, gate from the bias replica} 660 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 600 0 0 {name=M9 L=0.5 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 630 2 0 {name=l43 sig_type=std_logic lab=sum}
-C {lab_pin.sym} 880 600 0 0 {name=l44 sig_type=std_logic lab=vgp}
-C {lab_pin.sym} 920 570 2 0 {name=l45 sig_type=std_logic lab=clampp}
-C {lab_pin.sym} 920 600 2 0 {name=l46 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 630 2 0 {name=l45 sig_type=std_logic lab=sum}
+C {lab_pin.sym} 880 600 0 0 {name=l46 sig_type=std_logic lab=vgp}
+C {lab_pin.sym} 920 570 2 0 {name=l47 sig_type=std_logic lab=clampp}
+C {lab_pin.sym} 920 600 2 0 {name=l48 sig_type=std_logic lab=vdd}
 T {W/L 60/0.5: high clamp, wide for rail margin at 1.71 V} 960 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 600 0 0 {name=R3 W=1 L=9 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 570 2 0 {name=l47 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1200 630 2 0 {name=l48 sig_type=std_logic lab=clampp}
-C {lab_pin.sym} 1180 600 0 0 {name=l49 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1200 570 2 0 {name=l49 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1200 630 2 0 {name=l50 sig_type=std_logic lab=clampp}
+C {lab_pin.sym} 1180 600 0 0 {name=l51 sig_type=std_logic lab=vss}
 T {degeneration keeps the loop stable with current in the clamp} 1260 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1500 600 0 0 {name=R4 W=1 L=18 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1500 570 2 0 {name=l50 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1500 630 2 0 {name=l51 sig_type=std_logic lab=clampn}
-C {lab_pin.sym} 1480 600 0 0 {name=l52 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1500 570 2 0 {name=l52 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1500 630 2 0 {name=l53 sig_type=std_logic lab=clampn}
+C {lab_pin.sym} 1480 600 0 0 {name=l54 sig_type=std_logic lab=vss}
 T {more degeneration than the high clamp because M8 has the higher gm} 1560 550 0 0 0.2 0.2 {}
 C {capa.sym} 0 900 0 0 {name=C3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 870 2 0 {name=l53 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 0 930 2 0 {name=l54 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 0 870 2 0 {name=l55 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 0 930 2 0 {name=l56 sig_type=std_logic lab=vss}
 T {estimated wire load} 60 850 0 0 0.2 0.2 {}
 C {capa.sym} 300 900 0 0 {name=C4 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 300 870 2 0 {name=l55 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 300 930 2 0 {name=l56 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 300 870 2 0 {name=l57 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 300 930 2 0 {name=l58 sig_type=std_logic lab=vss}
 T {estimated wire load} 360 850 0 0 0.2 0.2 {}
 C {capa.sym} 600 900 0 0 {name=C5 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 600 870 2 0 {name=l57 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 600 930 2 0 {name=l58 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 600 870 2 0 {name=l59 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 600 930 2 0 {name=l60 sig_type=std_logic lab=vss}
 T {estimated wire load} 660 850 0 0 0.2 0.2 {}
 C {capa.sym} 900 900 0 0 {name=C6 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 900 870 2 0 {name=l59 sig_type=std_logic lab=out}
-C {lab_pin.sym} 900 930 2 0 {name=l60 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 900 870 2 0 {name=l61 sig_type=std_logic lab=out}
+C {lab_pin.sym} 900 930 2 0 {name=l62 sig_type=std_logic lab=vss}
 T {estimated wire load} 960 850 0 0 0.2 0.2 {}
 C {capa.sym} 1200 900 0 0 {name=C7 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1200 870 2 0 {name=l61 sig_type=std_logic lab=sum}
-C {lab_pin.sym} 1200 930 2 0 {name=l62 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1200 870 2 0 {name=l63 sig_type=std_logic lab=sum}
+C {lab_pin.sym} 1200 930 2 0 {name=l64 sig_type=std_logic lab=vss}
 T {estimated wire load} 1260 850 0 0 0.2 0.2 {}

@@ -29,6 +29,9 @@ def draw():
     # feedback
     s.res('R2', 0, 600, 'out', 'sum', 'vss', 1, 122, note='Rf 40 kOhm')
     s.mim('C2', 300, 600, 'out', 'sum', 20, 20, note='Cf 0.8 pF')
+    s.mim('C8', 1800, 600, 'sum', 'vss', 27, 27,
+          note='Cin about 1.5 pF. The DAC puts only its eight steering drains on sum, so without this '
+               'the feedback factor nears Cf / (Cf + 2 pF) and the margin at ss_cold falls to 25 degrees.')
 
     # clamps
     s.nfet('M8', 600, 600, 'sum', 'vgn', 'clampn', 'vss', 20, 0.5, 4,
