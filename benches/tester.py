@@ -1,5 +1,6 @@
 """Simulated tester for the isar analog core."""
 
+import copy
 import os
 import re
 import subprocess
@@ -28,7 +29,7 @@ class SimulationError(RuntimeError):
 
 
 class Tester:
-    """Runs ngspice on the analog core with the DAC forced to mid-scale."""
+    """Runs ngspice on the analog core with its code pins driven from the bench."""
 
     def __init__(self, folder, header, netlist, vdd, temp, label="run"):
         self.folder, self.vdd, self.temp, self.label = Path(folder), float(vdd), float(temp), label
@@ -38,17 +39,17 @@ class Tester:
         self.runs = 0
 
     @classmethod
-    def from_environment(cls, temp=None, label="run"):
-        """Take the corner and sample that the sign-off tool sets, or make them for a run by hand."""
+    def from_environment(cls, label="run"):
+        """Take the corner and sample that the sign-off tool sets."""
         environment = os.environ
-        if "SIGNOFF_HEADER" in environment:
-            return cls(environment["SIGNOFF_DIR"], environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
-                       environment["SIGNOFF_VDD"], environment["SIGNOFF_TEMP"] if temp is None else temp, label)
-        raise SimulationError("no SIGNOFF_HEADER: run this through signoff, or through make trim")
+        if "SIGNOFF_HEADER" not in environment:
+            raise SimulationError("no SIGNOFF_HEADER: run this through signoff, or through make trim")
+        return cls(environment["SIGNOFF_DIR"], environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
+                   environment["SIGNOFF_VDD"], environment["SIGNOFF_TEMP"], label)
 
     def at_temperature(self, temp, label):
-        other = Tester.__new__(Tester)
-        other.__dict__.update(self.__dict__)
+        """The same corner and sample at another temperature."""
+        other = copy.copy(self)
         other.temp, other.label, other.runs = float(temp), label, 0
         other.header = re.sub(r"(?m)^\.temp .*$", f".temp {other.temp:g}", self.header)
         return other

@@ -12,27 +12,64 @@ after a DAC step is linear settling. A two-stage preamplifier and a StrongARM la
 rising clock edge, and the sequencer runs on the latch's own rdy.
 
 ```
-             1 MOhm || 2 pF (bench source)
-  iin  ---------------+------------------------------------+
-                      |  summing node, held at vcm         |
-  trim[4:0] -> trim DAC (+-500 nA)     +-- Rf 40k, Cf 0.8p --+
-                      |                +-- clamps (vgn, vgp) -+
-  8-bit DAC  <--------+----(-) tia (+)-- vcm                  |
-  255 x 250 nA units         |                                |
-        ^                    v                                |
-        | dac[7:0]     preamp (ref vcm)                       |
-  kit inverters              v                                |
-        ^              StrongARM + SR + rdy filter <-- clk    |
-        |                    | cmp, rdy                       |
-  sar_logic (rdy-clocked) <--+ ---> code[7:0], eoc            |
+                     bench source: Iin || 1 MOhm || 2 pF
+                                  |
+   trim[4:0] --> trim DAC ------> + sum (held at vcm) <--+-- Rf 40k, Cf 0.8p --+
+                 +-500 nA         |                      +-- clamps vgn, vgp --+
+                                  |                                            |
+   8-bit DAC <--------------------+---> (-) tia  (+) <-- vcm                   |
+   255 x 250 nA units                        |  out -------------------------- +
+        ^                                    v
+        | kit inverters               preamp, ref vcm
+        |                                    v
+   dac[7:0]                     StrongARM + SR + rdy filter <-- clk
+        |                                    | cmp, rdy
+        +---------- sar_logic (rdy-clocked) <+ ---> code[7:0], eoc
 ```
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.71 to 1.89 V |
+| iin | analog in | sense current, 0 to 64 uA into the pin, pin held at vcm |
+| iref | analog in | DAC reference, 2.000 uA into the pin |
+| ibias | analog in | amplifier bias, 10 uA into the pin |
+| vcm | analog in | virtual-ground reference, 0.90 V, gates only |
+| clk | in | 4 MHz, the latch decides on the rising edge |
+| rst_n | in | asynchronous reset, active low, released on the second rdy edge |
+| trim[4:0] | in | signed trim code, two's complement, +31.25 nA into the summing node per step |
+| code[7:0] | out | result, code = floor(Iin / 250 nA), limited to 255 |
+| eoc | out | high for one cycle after every conversion |
 
 ## Results
 
 Every figure below comes from the schematic with estimated wire loads. No block is drawn or
 extracted yet. Each figure names the run that made it.
 
-RESULTS_TABLE
+The figures come from the run of `.ci/run` on a clean clone of commit ff02b3d (`signoff run
+signoff/isar.toml`, SIGNOFF OPEN). Every one is from the schematic, because no block is drawn or
+extracted yet.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Codes at 12 inputs, untrimmed, tt | within 1 LSB | 0 LSB | tt |
+| Codes at 12 inputs, trimmed, five corners | within 1 LSB | 1 LSB | ss_cold (127.99 LSB gives 128) |
+| Offset after trim, 4 samples at five corners | at most 62.5 nA | 17.5 nA | ss_hot_highrc sample 1 |
+| Offset before trim (reported) | none | 197.5 nA largest | 20 samples |
+| Offset with the 27 C trim code (reported) | none | 27.5 nA largest | 20 samples |
+| Wrong decisions after a full-scale step | 0 | 0 | five corners |
+| Loop phase margin, clamps off, codes 0 and 255 | at least 60 deg | 82.8 deg | ss_hot_lowrc |
+| Loop phase margin, 1 to 30 uA in a clamp | at least 45 deg | 48.3 deg | ss_hot_lowrc |
+| DNL over 10 samples | at most 0.5 LSB | 0.14 LSB | ss_cold sample 4 |
+| Supply current over the sweep | at most 800 uA | 310 uA | tt |
+| Input-referred noise to 5 MHz (.noise estimate) | at most 25 nA | 17.2 nA | ss_hot_highrc |
+| Sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus |
+| Model threshold, INL, flow slack and violations | | not built | |
+
+The block rows (preamplifier gain and common mode, latch rdy counts and delay, op-amp
+gain-bandwidth, clamp rail margins, settling, DAC gain error and trim steps) are met at all five
+corners in the same run.
 
 Rows that are not met or not built are listed in signoff/pending, which `make test` prints.
 
@@ -50,7 +87,7 @@ testbenches), `make trim SEED=7` (the production trim on one mismatch sample at 
 pre-trim offset, the chosen code and the post-trim offset), `make model` and `make datasheet`. The
 last two say that their part is not built yet and exit non-zero.
 
-CI runs `.ci/run`, which installs the pinned Python packages and calls `make test`. CI_TIME
+CI runs `.ci/run`, which installs the pinned Python packages and calls `make test`. A whole run of .ci/run took 31.4 minutes (1886 s) on 8 cores, with 244 CPU minutes, in the run named above.
 
 ## Sign-off
 
