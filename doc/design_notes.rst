@@ -158,9 +158,21 @@ Loop gain reference phase
 Runs at the crossings
 ---------------------
 
-The shortest testbench of each front-end block was run once outside CI at the crossings that the
-specification's ranges allow, through `signoff sim ... --at`. Nothing failed there. The DAC, trim DAC
-and converter testbenches have not been run at the crossings yet, which signoff/pending lists.
+The five corners leave out three crossings that the specification's ranges allow: ff at 110 C with
+1.71 V, and tt at 0 C and at 110 C. Every converter and block testbench was run there once outside
+CI, on the schematic of commit 75df67f, with
+
+- ``signoff sim signoff/isar.toml sweep sweep_trim offset decision loop dnl noise dac --corner ff_hot
+  --at vdd=1.71 --schematic`` (offset and dnl with the sample counts of their rows, 4 and 10),
+- the same with ``--corner tt --at temp=0,110 --samples 2`` (every testbench on the nominal devices
+  and on mismatch samples 1 and 2),
+- ``signoff sim signoff/isar.toml tia preamp latch`` at the same two settings.
+
+Every row of signoff/isar.toml and of the specification that these testbenches feed was met at all
+three crossings. The figures below are the nominal runs unless a sample count is given, where
+they are the largest over the samples. At tt the offset rows had two samples, not the four of CI.
+The DAC's gain error on mismatch samples (not a row) reached 0.31 % at tt 0 C, the spread that the
+eight-unit reference leaves (design review, finding 5).
 
 .. list-table::
    :header-rows: 1
@@ -169,39 +181,87 @@ and converter testbenches have not been run at the crossings yet, which signoff/
      - ff, 110 C, 1.71 V
      - tt, 0 C
      - tt, 110 C
-   * - tia.pm_deg
-     - 87.8
-     - 105.3
-     - 99.1
-   * - tia.pm_clamp_min_deg
-     - 50.3
-     - 70.4
-     - 63.5
-   * - tia.clamp_low_margin_v
+   * - sweep: code_error_lsb (untrimmed)
+     - 0
+     - 0
+     - 0
+   * - sweep: supply_ua
+     - 312.3
+     - 309.6
+     - 312.7
+   * - sweep_trim: code_error_lsb
+     - 1
+     - 0
+     - 1
+   * - offset: post_na, largest
+     - 2.5 (4 samples)
+     - 12.5 (2 samples)
+     - 7.5 (2 samples)
+   * - offset: pre_na, largest (reported)
+     - 187.5
+     - 72.5
+     - 62.5
+   * - decision: errors, balanced_multiple_rdy
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - loop: pm_deg
+     - 84.2
+     - 101.2
+     - 94.5
+   * - loop: pm_clamp_deg
+     - 49.6
+     - 66.3
+     - 60.4
+   * - dnl: dnl_lsb, largest
+     - 0.109 (10 samples)
+     - 0.086 (2 samples)
+     - 0.067 (2 samples)
+   * - noise: in_rms_na
+     - 17.0
+     - 16.0
+     - 17.1
+   * - dac: gain_error_pct
+     - 0.018
+     - 0.022
+     - 0.019
+   * - dac: trim_step_error_pct
+     - 0.28
+     - 0.98
+     - 0.36
+   * - tia: pm_deg
+     - 85.1
+     - 100.6
+     - 94.7
+   * - tia: pm_clamp_min_deg
+     - 47.7
+     - 65.9
+     - 59.0
+   * - tia: clamp_low_margin_v
      - 0.294
      - 0.287
      - 0.221
-   * - tia.clamp_high_margin_v
+   * - tia: clamp_high_margin_v
      - 0.274
      - 0.354
      - 0.313
-   * - tia.settle_ns
-     - 115.8
-     - 87.4
-     - 138.1
-   * - preamp.gain
+   * - tia: settle_ns
+     - 117.8
+     - 128.5
+     - 151.5
+   * - preamp: gain
      - 42.2
      - 71.5
      - 54.8
-   * - preamp.cm_below_vdd_v
+   * - preamp: cm_below_vdd_v
      - 0.457
      - 0.492
      - 0.527
-   * - latch.delay_ns
+   * - latch: delay_ns
      - 1.64
      - 1.55
      - 1.62
-   * - latch double_rdy, wrong, missing
+   * - latch: double_rdy, wrong, missing
      - 0, 0, 0
      - 0, 0, 0
      - 0, 0, 0

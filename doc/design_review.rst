@@ -43,8 +43,9 @@ Findings of the first review
        209 of 230 ns at slow, hot, high passives.
      - serious
      - Five corners, with res_high_po and MIM varied apart from the FETs.
-     - every row at tt, ss_cold, ss_hot_lowrc, ss_hot_highrc and ff_hot; the runs at the
-       crossings outside CI are still open (signoff/pending).
+     - every row at tt, ss_cold, ss_hot_lowrc, ss_hot_highrc and ff_hot in CI; every testbench
+       run once outside CI at ff 110 C 1.71 V and tt 0 C and 110 C (design notes, runs at the
+       crossings).
    * - 5
      - An eight-unit reference diode scales all 128 units at code 128 by its own mismatch, about
        79 nA sigma, and threatens the trim range and the full-scale gain.

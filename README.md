@@ -69,7 +69,9 @@ extracted yet.
 
 The block rows (preamplifier gain and common mode, latch rdy counts and delay, op-amp
 gain-bandwidth, clamp rail margins, settling, DAC gain error and trim steps) are met at all five
-corners in the same run.
+corners in the same run. Every testbench was also run once outside CI at the three crossings that
+the corners leave out (ff at 110 C and 1.71 V, tt at 0 C and 110 C) on the schematic of commit
+75df67f, and every row was met there; doc/design_notes.rst gives those runs and figures.
 
 Rows that are not met or not built are listed in signoff/pending, which `make test` prints.
 
