@@ -156,8 +156,7 @@ class Tester:
         """Decisions at the target input for each trim code, read at the last strobe of each code.
 
         A trim source switched from its dump node to the summing node charges its drain and kicks
-        the PMOS bias line, which takes about a microsecond to recover, so each code is held for
-        SCAN_STROBES strobes.
+        the PMOS bias line, so each code is held for SCAN_STROBES strobes and the first is not used.
         """
         per_strobe = [codes[0]] * SETTLE_STROBES + [code for code in codes for _ in range(SCAN_STROBES)]
         name = f"{self.label}_scan"
