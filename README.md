@@ -47,7 +47,7 @@ rising clock edge, and the sequencer runs on the latch's own rdy.
 Every figure below comes from the schematic with estimated wire loads. No block is drawn or
 extracted yet. Each figure names the run that made it.
 
-The figures come from the run of `.ci/run` on a clean clone of commit ff02b3d (`signoff run
+The figures come from the run of `.ci/run` on a clean clone of commit 47a21a3 (`signoff run
 signoff/isar.toml`, SIGNOFF OPEN). Every one is from the schematic, because no block is drawn or
 extracted yet.
 
@@ -89,7 +89,8 @@ testbenches), `make trim SEED=7` (the production trim on one mismatch sample at 
 pre-trim offset, the chosen code and the post-trim offset), `make model` and `make datasheet`. The
 last two say that their part is not built yet and exit non-zero.
 
-CI runs `.ci/run`, which installs the pinned Python packages and calls `make test`. A whole run of .ci/run took 31.4 minutes (1886 s) on 8 cores, with 244 CPU minutes, in the run named above.
+CI runs `.ci/run`, which installs the pinned Python packages and calls `make test`. A whole run of .ci/run on a clean clone of commit 47a21a3, with an empty HOME, took 32.7 minutes
+(1959 s) on 8 cores. An earlier whole run, of commit ff02b3d, took 31.4 minutes and 244 CPU minutes.
 
 ## Sign-off
 
