@@ -30,7 +30,7 @@ spice/dac_array.spice: spice/make_dac_array.py
 # retype the schematics and the DAC array, and fail if they differ from the committed ones
 generated:
 	python3 xschem/draw/all.py
-	python3 spice/make_dac_array.py > spice/dac_array.spice
+	$(MAKE) --no-print-directory -B spice/dac_array.spice
 	git diff --exit-code --stat -- xschem spice
 
 # compile the sequencer for d_cosim
