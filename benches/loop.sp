@@ -32,8 +32,6 @@ let fc_mhz = 0
 let dc_phase = 0
 let clamp_ua = 0
 
-* The loop gain is taken at its last 0 dB crossing, because near ss_cold it can stay close to 0 dB
-* over a wide band. Its phase at 1 Hz fixes the turn of the unwrapped phase.
 * Each case sets the code (0 or 255) and the sense current. The clamp cases pick the current that
 * puts 1, 3, 10 or 30 uA through a clamp, taking Rf from the slope at balance.
 let k = 0
@@ -95,6 +93,8 @@ while k < 10
   alter @isense[dc] = balance + sign * residue
 
   ac dec 40 1 2g
+  * The loop gain is taken at its last 0 dB crossing, because near ss_cold it can stay close to 0 dB
+  * over a wide band. Its phase at 1 Hz fixes the turn of the unwrapped phase.
   let loopgain = -v(sum) / v(inm)
   let magnitude = db(loopgain)
   let phase = 180 / pi * cph(loopgain)
