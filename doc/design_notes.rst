@@ -2,14 +2,20 @@ Design notes
 ============
 
 These notes record each design failure met while the first cut was built, with its cause and fix,
-and the CPU time that each testbench run takes. Figures are from the schematic.
+and the CPU time that each testbench run takes. Figures are from the schematic. A figure in a note on
+a design failure comes from a run of a block or converter testbench, or of a reduced deck, made while
+that fix was built; most notes do not name that run further. The figures that stand now are those of
+the CI run named in the README.
 
 CPU time of the testbenches
 ---------------------------
 
-Each run uses one thread. The times are wall times of each run in a whole `signoff run` on 8 cores
-with every core busy, which is close to the CPU time of a single-threaded run. The sweep was also
-timed alone at 4.5 CPU minutes.
+Each run uses one thread. The times below are from the run of `.ci/run` on a clean clone of commit
+e6cf2d1 (2190 s on 8 cores, every core busy), taken for each run as the time from the first to the
+last file written in its run folder under build/signoff/isar/spec. With every core busy this is
+close to, and no less than, the CPU time of a single-threaded run. The sweep was also timed alone,
+by ``make typ`` on a clean clone of commit 4f89253 on an otherwise idle machine: 6.4 CPU minutes
+(379 s user, 2.6 s system).
 
 .. list-table::
    :header-rows: 1
@@ -20,27 +26,27 @@ timed alone at 4.5 CPU minutes.
      - Budget per run in the plan
    * - sweep
      - 1
-     - 7.8 min (4.5 min alone)
+     - 6.9 min (6.4 min alone)
      - 6 min
    * - sweep_trim
      - 5
-     - 10 min
+     - 10.0 to 10.3 min
      - 8 min
    * - offset
      - 20
-     - 4.3 min at tt, up to 8.8 min elsewhere
+     - 4.5 to 5.2 min at tt, 8.9 to 10.6 min elsewhere
      - 6 min
    * - decision
      - 5
-     - 3.4 to 4.3 min
+     - 4.6 to 4.7 min
      - 3 min
    * - loop
      - 5
-     - 2.1 to 2.5 min
+     - 3.3 to 4.0 min
      - 1 min
    * - dnl
      - 20
-     - 7 to 11 s
+     - 12 to 20 s
      - 1 min
    * - noise
      - 5
@@ -48,7 +54,7 @@ timed alone at 4.5 CPU minutes.
      - 0.5 min
    * - tia, preamp, latch, dac blocks
      - 5 each
-     - 20 s, under 1 s, 54 s, 4 s
+     - 28 to 35 s, under 1 s, 83 to 96 s, 5 to 6 s
      - none
    * - logic
      - 1
@@ -66,7 +72,8 @@ Clamped loop unstable
    With 30 uA in the low clamp the loop had 18 degrees. A conducting clamp feeds current from the
    output into the capacitive summing node, so the loop holds two integrators. The Miller zero
    resistor was raised to about 9 kOhm and each clamp got a series res_high_po (about 6 kOhm on the
-   NMOS clamp, 3 kOhm on the PMOS clamp). The worst clamped margin is now 49 degrees (ss_hot_lowrc).
+   NMOS clamp, 3 kOhm on the PMOS clamp). The worst clamped margin was then 49 degrees
+   (ss_hot_lowrc); the CI run of commit 47a21a3 gives 48.3 degrees there.
 
 Flat loop gain at ss_cold
    A zero resistor of L = 30 um held the loop gain near 0 dB up to 120 to 140 MHz at ss_cold and gave

@@ -44,12 +44,10 @@ rising clock edge, and the sequencer runs on the latch's own rdy.
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads. No block is drawn or
-extracted yet. Each figure names the run that made it.
-
-The figures come from the run of `.ci/run` on a clean clone of commit 47a21a3 (`signoff run
-signoff/isar.toml`, SIGNOFF OPEN). Every one is from the schematic, because no block is drawn or
-extracted yet.
+Every figure below comes from the schematic with estimated wire loads, because no block is drawn or
+extracted yet. The figures are those of the run of `.ci/run` on a clean clone of commit 47a21a3
+(`signoff run signoff/isar.toml`, SIGNOFF OPEN); the run on a clean clone of commit e6cf2d1 gave
+the same figures.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -89,8 +87,10 @@ testbenches), `make trim SEED=7` (the production trim on one mismatch sample at 
 pre-trim offset, the chosen code and the post-trim offset), `make model` and `make datasheet`. The
 last two say that their part is not built yet and exit non-zero.
 
-CI runs `.ci/run`, which installs the pinned Python packages and calls `make test`. A whole run of .ci/run on a clean clone of commit 47a21a3, with an empty HOME, took 32.7 minutes
-(1959 s) on 8 cores. An earlier whole run, of commit ff02b3d, took 31.4 minutes and 244 CPU minutes.
+CI runs `.ci/run`, which installs the pinned Python packages and calls `make test`. A whole run of
+.ci/run on a clean clone of commit 47a21a3, with an empty HOME, took 32.7 minutes (1959 s) on 8
+cores, and one of commit e6cf2d1 took 36.5 minutes (2190 s). An earlier whole run, of commit
+ff02b3d, took 31.4 minutes and 244 CPU minutes.
 
 ## Sign-off
 
