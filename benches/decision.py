@@ -3,11 +3,12 @@
 
 import sys
 
-from tester import SETTLE_STROBES, SimulationError, Tester
+from tester import SETTLE_STROBES, WINDOW_UA, SimulationError, Tester
 
-from isar.transition import TransitionError
+from isar.transition import LSB_UA, TransitionError
 
 RESIDUE_UA = 0.125
+BALANCE_UA = 6e-6
 HOLD_STROBES = 4
 CASES = [(255, 1, +1), (255, 1, -1), (1, 255, +1), (1, 255, -1), (255, 1, 0), (1, 255, 0)]
 
@@ -16,12 +17,19 @@ def main():
     try:
         tester = Tester.from_environment(label="decision")
 
-        # static thresholds at the target codes
+        # static thresholds at the target codes, fine enough that the balanced cases sit at balance
         thresholds = {}
-        for code in sorted({target for _, target, _ in CASES}):
-            print(f"decision: static threshold at code {code}", flush=True)
-            thresholds[code] = tester.transition(0, dac_code=code)
-            print(f"threshold_code{code}_ua = {thresholds[code]:.4f}")
+        session = tester.session("thresholds", dac_code=1)
+        try:
+            for code in sorted({target for _, target, _ in CASES}):
+                print(f"decision: static threshold at code {code}", flush=True)
+                for _ in range(SETTLE_STROBES):
+                    session.strobe(sense_ua=code * LSB_UA, dac_code=code)
+                thresholds[code] = session.transition(0, code * LSB_UA - WINDOW_UA, code * LSB_UA + WINDOW_UA,
+                                                      BALANCE_UA)
+                print(f"threshold_code{code}_ua = {thresholds[code]:.6f}")
+        finally:
+            session.close()
 
         # full-scale steps, one case a segment
         codes = [CASES[0][0]] * SETTLE_STROBES

@@ -6,7 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-from tester import CELLS, ROOT, SimulationError, Tester
+from tester import CELLS, ROOT, WINDOW_UA, SimulationError, Tester
 
 from isar.transition import TransitionError, offset_na
 from isar.trim import TARGET_UA, TrimLogError, production_trim
@@ -30,18 +30,10 @@ def standalone(corner, seed):
     return Tester(folder, header, netlist, 1.8, 27.0, "trim")
 
 
-def measure_near(tester, code, expected_ua):
-    """Fine ramp around an expected transition, and the coarse one first where that misses."""
-    try:
-        return tester.transition(code, around_ua=expected_ua)
-    except TransitionError:
-        return tester.transition(code)
-
-
-def trim(tester, log_name):
-    """Production trim on the simulated core; the codes beside the flip get a fine ramp around the target."""
-
-    return production_trim(tester.decide, lambda code: measure_near(tester, code, TARGET_UA), tester.folder / log_name)
+def trim(session, log_name):
+    """Production trim on the simulated core; the codes beside the flip are measured around the target."""
+    return production_trim(session.decide, lambda code: session.transition_near(code, TARGET_UA),
+                           session.folder / log_name)
 
 
 def main():
@@ -51,17 +43,21 @@ def main():
     parser.add_argument("--seed", type=int, default=7)
     args = parser.parse_args()
 
+    sessions = []
     try:
         tester = standalone(args.corner, args.seed) if args.trim_only else Tester.from_environment()
+        session = tester.session("offset")
+        sessions.append(session)
+        session.settle()
 
         # untrimmed transition
         print("offset: untrimmed transition", flush=True)
-        untrimmed = tester.transition(0)
+        untrimmed = session.transition(0, TARGET_UA - WINDOW_UA, TARGET_UA + WINDOW_UA)
         pre = offset_na(untrimmed)
 
         # trim at the corner's own temperature
         print("offset: production trim", flush=True)
-        chosen = trim(tester, "tester.log")
+        chosen = trim(session, "tester.log")
         post = chosen.error_na
 
         if args.trim_only:
@@ -73,11 +69,17 @@ def main():
             code27, post27 = chosen.code, post
         else:
             print("offset: trim at 27 C", flush=True)
-            code27 = trim(tester.at_temperature(TRIM_TEMP, "trim27"), "tester27.log").code
-            post27 = offset_na(measure_near(tester, code27, untrimmed - code27 * STEP_UA))
+            session27 = tester.at_temperature(TRIM_TEMP, "trim27").session("offset")
+            sessions.append(session27)
+            session27.settle()
+            code27 = trim(session27, "tester27.log").code
+            post27 = offset_na(session.transition_near(code27, untrimmed - code27 * STEP_UA))
     except (SimulationError, TransitionError, TrimLogError) as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
+    finally:
+        for one in sessions:
+            one.close()
 
     print(f"pre_signed_na = {pre:.2f}")
     print(f"post_signed_na = {post:.2f}")

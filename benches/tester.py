@@ -3,6 +3,7 @@
 import copy
 import os
 import re
+import select
 import subprocess
 import sys
 from pathlib import Path
@@ -10,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from isar.transition import LSB_UA, first_flip  # noqa: E402
+from isar.transition import LSB_UA, TransitionError, bisect_transition  # noqa: E402
 from isar.trim import TARGET_UA  # noqa: E402
 
 PERIOD = 250e-9
@@ -20,6 +21,10 @@ READ_AFTER = 100e-9
 DRIVE_DELAY = 5e-9
 MAX_STEP = 2e-9
 SCAN_STROBES = 2
+SESSION_STROBES = 400
+WINDOW_UA = 0.64
+NEAR_UA = 0.08
+RESOLUTION_UA = 0.003
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CELLS = ["bias", "tia", "preamp", "latch", "dac_unit", "trim_dac"]
 
@@ -55,9 +60,8 @@ class Tester:
         return other
 
     # deck pieces
-    def _deck(self, name, sense_pwl, trim_codes, strobes, dac_codes=None):
-        self.runs += 1
-        stop = FIRST_STROBE + strobes * PERIOD
+    def _circuit(self, name, sense, trim_pins, dac_pins):
+        """The analog core with its bench sources; each pin source is given as its ngspice value text."""
         pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
         lines = [
             f"isar core {name}",
@@ -72,23 +76,32 @@ class Tester:
             "iref vdd iref 2u",
             "ibias vdd ibias 10u",
             "vreturn return 0 0.9",
-            f"isense return iin pwl({sense_pwl})",
+            f"isense return iin {sense}",
             "rsource iin return 1meg",
             "csource iin return 2p",
             f"vclk clksrc 0 pulse(0 {self.vdd} {FIRST_STROBE - 0.5e-9:.4g} 1n 1n 124n 250n)",
             "rclk clksrc clk 50",
         ]
         # drive the code pins through their own drivers
-        dac_codes = dac_codes or [128] * strobes
-        for bit, pwl in enumerate(self._pin_pwls(dac_codes, 8)):
-            lines += [f"vd{bit} d{bit}src 0 pwl({pwl})", f"rd{bit} d{bit}src d{bit} 1k"]
-        for bit, pwl in enumerate(self._pin_pwls(trim_codes, 5)):
-            lines += [f"vt{bit} t{bit}src 0 pwl({pwl})", f"rt{bit} t{bit}src t{bit} 1k"]
+        for bit, value in enumerate(dac_pins):
+            lines += [f"vd{bit} d{bit}src 0 {value}", f"rd{bit} d{bit}src d{bit} 1k"]
+        for bit, value in enumerate(trim_pins):
+            lines += [f"vt{bit} t{bit}src 0 {value}", f"rt{bit} t{bit}src t{bit} 1k"]
         lines += [
             "xcore vdd vss iin iref ibias vcm clk d7 d6 d5 d4 d3 d2 d1 d0 t4 t3 t2 t1 t0 cmp rdy isar_analog",
             "* The default truncation tolerance lets the latch regenerate within one coarse step and",
             "* decide at random, so it is tightened as the XSPICE devices of the converter deck do.",
             ".options trtol=1",
+        ]
+        return lines
+
+    def _deck(self, name, sense_pwl, trim_codes, strobes, dac_codes=None):
+        self.runs += 1
+        stop = FIRST_STROBE + strobes * PERIOD
+        dac_codes = dac_codes or [128] * strobes
+        lines = self._circuit(name, f"pwl({sense_pwl})", [f"pwl({pwl})" for pwl in self._pin_pwls(trim_codes, 5)],
+                              [f"pwl({pwl})" for pwl in self._pin_pwls(dac_codes, 8)])
+        lines += [
             ".control",
             "set num_threads=1",
             "save v(cmp) v(rdy)",
@@ -98,6 +111,10 @@ class Tester:
             ".end",
         ]
         return "\n".join(lines) + "\n"
+
+    def session(self, name, dac_code=128, trim_code=0, sense_ua=TARGET_UA):
+        self.runs += 1
+        return Session(self, f"{self.label}_{name}", dac_code, trim_code, sense_ua)
 
     def _run(self, name, deck, strobes):
         (self.folder / f"{name}.sp").write_text(deck)
@@ -151,19 +168,6 @@ class Tester:
             pwls.append(" ".join(points))
         return pwls
 
-    # tester operations
-    def decide(self, codes):
-        """Decisions at the target input for each trim code, read at the last strobe of each code.
-
-        A trim source switched from its dump node to the summing node charges its drain and kicks
-        the PMOS bias line, so each code is held for SCAN_STROBES strobes and the first is not used.
-        """
-        per_strobe = [codes[0]] * SETTLE_STROBES + [code for code in codes for _ in range(SCAN_STROBES)]
-        name = f"{self.label}_scan"
-        deck = self._deck(name, f"0 {TARGET_UA}u", per_strobe, len(per_strobe))
-        decisions = self._run(name, deck, len(per_strobe))
-        return [decisions[SETTLE_STROBES + SCAN_STROBES * (index + 1) - 1] for index in range(len(codes))]
-
     @staticmethod
     def staircase(levels_ua):
         """Sense current as PWL text, one level a strobe, stepping 1 ns after the clock's falling edges."""
@@ -174,22 +178,146 @@ class Tester:
                 points += [f"{edge:.6g} {levels_ua[strobe - 1]:.6f}u", f"{edge + 1e-9:.6g} {levels_ua[strobe]:.6f}u"]
         return " ".join(points)
 
-    def ramp(self, code, start_ua, step_ua, steps, dac_code=128):
-        """Transition on a staircase ramp that steps at each falling clock edge."""
-        inputs = [start_ua + index * step_ua for index in range(steps)]
-        strobes = SETTLE_STROBES + steps
-        name = f"{self.label}_ramp{self.runs + 1}_trim{code}_dac{dac_code}"
-        deck = self._deck(name, self.staircase([start_ua] * SETTLE_STROBES + inputs), [code] * strobes, strobes, [dac_code] * strobes)
-        decisions = self._run(name, deck, strobes)[SETTLE_STROBES:]
-        return first_flip(inputs, decisions)
-
     def sequence(self, name, sense_pwl, dac_codes, trim_code=0):
         """Decisions and rdy edge counts for a DAC code sequence, one code a strobe."""
         deck = self._deck(f"{self.label}_{name}", sense_pwl, [trim_code] * len(dac_codes), len(dac_codes), dac_codes)
         return self._run(f"{self.label}_{name}", deck, len(dac_codes)), self.rdy_edges
 
-    def transition(self, code, around_ua=None, dac_code=128):
-        """Coarse then fine ramp; with a known neighbourhood, the fine ramp alone."""
-        if around_ua is None:
-            around_ua = self.ramp(code, dac_code * LSB_UA - 0.62, 0.04, 31, dac_code)
-        return self.ramp(code, around_ua - 0.06, 0.005, 25, dac_code)
+
+class Session:
+    """One transient of the analog core in ngspice's pipe mode, halted after every strobe.
+
+    The tester reads each decision 100 ns after its strobe and sets the sense current and the trim
+    code for the next strobe at once, as a tester that steers its source from each decision would.
+    Every measurement of the session therefore sees one mismatch sample and one continuous history.
+    """
+
+    def __init__(self, tester, name, dac_code, trim_code, sense_ua):
+        self.tester, self.name, self.strobes = tester, name, 0
+        self.dac_code, self.trim_code, self.sense_ua = dac_code, trim_code, sense_ua
+        vdd = tester.vdd
+        dac_pins = [f"dc {(dac_code >> bit & 1) * vdd:g}" for bit in range(8)]
+        trim_pins = [f"dc {((trim_code % 32) >> bit & 1) * vdd:g}" for bit in range(5)]
+        lines = tester._circuit(name, f"dc {sense_ua:.6f}u", trim_pins, dac_pins) + [".end"]
+        self.folder = tester.folder
+        (self.folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
+        self.log = open(self.folder / f"{name}.log", "w")
+        print(f"tester: {name} at {tester.temp:g} C, session", flush=True)
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, bufsize=0)
+        self.pending = b""
+        self.marks = 0
+        self._command("set num_threads=1")
+        self._command("save v(cmp) v(rdy)")
+
+    @staticmethod
+    def _read_time(strobe):
+        return FIRST_STROBE + strobe * PERIOD + READ_AFTER
+
+    def _command(self, text):
+        """Send one command and return what ngspice printed for it, up to a marker line."""
+        self.marks += 1
+        mark = f"tester-mark-{self.marks}"
+        try:
+            self.process.stdin.write(f"{text}\necho {mark}\n".encode())
+        except BrokenPipeError:
+            raise SimulationError(f"ngspice stopped: see {self.folder / self.name}.log") from None
+        pattern = re.compile(rf"(?m)^(?:ngspice \d+ -> )?{mark}\s*$")
+        while True:
+            text_so_far = self.pending.decode(errors="replace")
+            found = pattern.search(text_so_far)
+            if found:
+                output, self.pending = text_so_far[:found.start()], text_so_far[found.end():].encode()
+                break
+            select.select([self.process.stdout], [], [])
+            chunk = os.read(self.process.stdout.fileno(), 65536)
+            if not chunk:
+                self.log.write(text_so_far)
+                self.log.close()
+                raise SimulationError(f"ngspice ended during '{text}': see {self.folder / self.name}.log")
+            self.pending += chunk
+        self.log.write(output)
+        self.log.flush()
+        if re.search(r"(?im)^\s*error|timestep too small|singular matrix|no such vector", output):
+            raise SimulationError(f"ngspice failed during '{text}': see {self.folder / self.name}.log")
+        return output
+
+    def _alter(self, source, values):
+        for bit, value in enumerate(values):
+            self._command(f"alter {source}{bit} dc = {value * self.tester.vdd:g}")
+
+    def strobe(self, sense_ua=None, trim_code=None, dac_code=None):
+        """Set the pins for the next strobe and return its decision."""
+        if dac_code is not None and dac_code != self.dac_code:
+            self._alter("vd", [dac_code >> bit & 1 for bit in range(8)])
+            self.dac_code = dac_code
+        if sense_ua is not None and sense_ua != self.sense_ua:
+            self._command(f"alter isense dc = {sense_ua:.9f}u")
+            self.sense_ua = sense_ua
+        if trim_code is not None and trim_code != self.trim_code:
+            self._alter("vt", [(trim_code % 32) >> bit & 1 for bit in range(5)])
+            self.trim_code = trim_code
+        if self.strobes >= SESSION_STROBES:
+            raise SimulationError(f"{self.name} needs more than {SESSION_STROBES} strobes")
+        self._command(f"stop when time = {self._read_time(self.strobes):.6g}")
+        if self.strobes:
+            self._command("resume")
+        else:
+            self._command(f"tran 1n {FIRST_STROBE + SESSION_STROBES * PERIOD:.6g} 0 {MAX_STEP:g}")
+        self.strobes += 1
+        output = self._command("print v(cmp)[length(time)-1] time[length(time)-1]")
+        values = dict(re.findall(r"(?m)^(v\(cmp\)|time)\S* = (\S+)", output))
+        try:
+            level, time = float(values["v(cmp)"]), float(values["time"])
+        except (KeyError, ValueError):
+            raise SimulationError(f"{self.name}: cannot read the decision of strobe {self.strobes}") from None
+        if abs(time - self._read_time(self.strobes - 1)) > 1e-12:
+            raise SimulationError(f"{self.name}: halted at {time:.6g} s, not at the read time of strobe {self.strobes}")
+        return int(level > 0.5 * self.tester.vdd)
+
+    def settle(self, strobes=SETTLE_STROBES):
+        for _ in range(strobes):
+            self.strobe()
+
+    def decide(self, codes):
+        """Decisions at the target input for each trim code, each code held for SCAN_STROBES strobes.
+
+        A trim source switched from its dump node to the summing node charges its drain and kicks
+        the PMOS bias line, so only the last strobe of each code is read.
+        """
+        decisions = []
+        for code in codes:
+            for _ in range(SCAN_STROBES):
+                decision = self.strobe(sense_ua=TARGET_UA, trim_code=code)
+            decisions.append(decision)
+        return decisions
+
+    def transition(self, code, low_ua, high_ua, resolution_ua=RESOLUTION_UA):
+        """Transition at one trim code by successive approximation of the sense current."""
+        for _ in range(SCAN_STROBES - 1):
+            self.strobe(trim_code=code)
+        found = bisect_transition(lambda level: self.strobe(sense_ua=level, trim_code=code), low_ua, high_ua,
+                                  resolution_ua)
+        print(f"tester: {self.name}, trim code {code}: transition {found:.6f} uA after {self.strobes} strobes",
+              flush=True)
+        return found
+
+    def transition_near(self, code, expected_ua):
+        """Transition in a narrow window around an expected value, and in the wide one where that misses."""
+        try:
+            return self.transition(code, expected_ua - NEAR_UA, expected_ua + NEAR_UA)
+        except TransitionError:
+            centre = self.dac_code * LSB_UA
+            return self.transition(code, centre - WINDOW_UA, centre + WINDOW_UA)
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write(b"quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+            self.process.wait()
+        if not self.log.closed:
+            self.log.write(self.pending.decode(errors="replace"))
+            self.log.close()

@@ -8,22 +8,35 @@ class TransitionError(ValueError):
     pass
 
 
-def first_flip(inputs_ua, decisions):
-    """Input at which a rising ramp first turns the decision from 0 to 1, halfway between the two strobes."""
-    if len(inputs_ua) != len(decisions):
-        raise TransitionError(f"{len(inputs_ua)} inputs but {len(decisions)} decisions")
-    if len(inputs_ua) < 2:
-        raise TransitionError("a ramp needs at least two strobes")
-    if any(later <= earlier for earlier, later in zip(inputs_ua, inputs_ua[1:])):
-        raise TransitionError("the inputs of a ramp must rise strictly")
-    if any(one not in (0, 1) for one in decisions):
-        raise TransitionError("a decision is 0 or 1")
-    if decisions[0] != 0:
-        raise TransitionError(f"the decision is already 1 at {inputs_ua[0]:.4f} uA, below the transition")
-    for index in range(1, len(decisions)):
-        if decisions[index] == 1:
-            return 0.5 * (inputs_ua[index - 1] + inputs_ua[index])
-    raise TransitionError(f"the decision never turns to 1 up to {inputs_ua[-1]:.4f} uA")
+def bisect_transition(decide, low_ua, high_ua, resolution_ua):
+    """Input at which a rising decision turns from 0 to 1, by successive approximation of the input.
+
+    decide(level_ua) returns the decision at one input. Both ends of the window are decided first, so that a
+    transition outside it fails instead of ending at an edge. The result is the middle of the last bracket,
+    which is at most resolution_ua wide.
+    """
+    if not high_ua > low_ua:
+        raise TransitionError(f"the window {low_ua:.6f} to {high_ua:.6f} uA is empty")
+    if not resolution_ua > 0:
+        raise TransitionError(f"the resolution must be positive, not {resolution_ua}")
+
+    def decision(level_ua):
+        one = decide(level_ua)
+        if one not in (0, 1):
+            raise TransitionError(f"a decision is 0 or 1, not {one!r}")
+        return one
+
+    if decision(low_ua) != 0:
+        raise TransitionError(f"the decision is already 1 at {low_ua:.4f} uA, below the transition")
+    if decision(high_ua) != 1:
+        raise TransitionError(f"the decision never turns to 1 up to {high_ua:.4f} uA")
+    while high_ua - low_ua > resolution_ua:
+        middle = 0.5 * (low_ua + high_ua)
+        if decision(middle):
+            high_ua = middle
+        else:
+            low_ua = middle
+    return 0.5 * (low_ua + high_ua)
 
 
 def offset_na(transition_ua, target_ua=MID_SCALE_UA):

@@ -93,19 +93,40 @@ if __name__ == "__main__":
 
 
 def scan_flip(decide):
-    """First code from -16 upwards whose decision at the target input is 1, or None.
+    """First code, counting up, whose decision at the target input is 1, or None if no code reaches it.
 
-    decide(codes) returns the decisions at TARGET_UA for codes in rising order. Positive trim adds
-    current into the summing node, so the decisions must rise with the code.
+    The code is stepped from 0 towards the flip, one code at a time. decide(codes) returns the decisions at
+    TARGET_UA for the codes in the order given. Positive trim adds current into the summing node, so the
+    decisions must rise with the code. The codes on both sides of the flip and the one above it are always
+    decided, so that a scan that is not monotonic there fails.
     """
-    codes = list(range(CODE_MIN, CODE_MAX + 1))
-    decisions = list(decide(codes))
-    if len(decisions) != len(codes):
-        raise TrimLogError(f"the scan returned {len(decisions)} decisions for {len(codes)} codes")
-    flip = next((index for index, one in enumerate(decisions) if one == 1), None)
-    if flip is not None and any(one != 1 for one in decisions[flip:]):
-        raise TrimLogError(f"the scan is not monotonic: {decisions}")
-    return None if flip is None else codes[flip]
+    seen = {}
+
+    def at(code):
+        decisions = list(decide([code]))
+        if len(decisions) != 1 or decisions[0] not in (0, 1):
+            raise TrimLogError(f"the scan returned {decisions} for trim code {code}")
+        seen[code] = decisions[0]
+        return seen[code]
+
+    # step up while the target input is still above the transition
+    code = 0
+    if at(code) == 0:
+        while code < CODE_MAX and at(code + 1) == 0:
+            code += 1
+        flip = None if code == CODE_MAX else code + 1
+    else:
+        while code > CODE_MIN and at(code - 1) == 1:
+            code -= 1
+        flip = code
+
+    # confirm the code above the flip
+    if flip is not None and flip < CODE_MAX and flip + 1 not in seen:
+        at(flip + 1)
+    ordered = [seen[one] for one in sorted(seen)]
+    if any(later < earlier for earlier, later in zip(ordered, ordered[1:])):
+        raise TrimLogError(f"the scan is not monotonic: {dict(sorted(seen.items()))}")
+    return flip
 
 
 def neighbours(flip):

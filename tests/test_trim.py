@@ -2,7 +2,7 @@
 
 import pytest
 
-from isar.trim import TARGET_UA, Candidate, TrimLogError, parse_log, pick, production_trim
+from isar.trim import TARGET_UA, Candidate, TrimLogError, parse_log, pick, production_trim, scan_flip
 
 KNOWN = """# mid-scale transitions
 code transition_ua
@@ -76,3 +76,31 @@ def test_non_monotonic_scan_fails(tmp_path):
     print("trim: non-monotonic scan")
     with pytest.raises(TrimLogError, match="not monotonic"):
         production_trim(lambda codes: [int(code in (0, 2)) for code in codes], lambda code: 32.0, tmp_path / "tester.log")
+
+
+@pytest.mark.parametrize("untrimmed_ua, flip, decided", [
+    (32.100, 4, [0, 1, 2, 3, 4, 5]),
+    (31.900, -3, [0, -1, -2, -3, -4]),
+    (32.000, 1, [0, 1, 2]),
+    (33.000, None, list(range(16))),
+    (31.000, -16, list(range(0, -17, -1))),
+])
+def test_scan_steps_from_zero(untrimmed_ua, flip, decided):
+    print(f"trim: stepped scan with the untrimmed transition at {untrimmed_ua} uA")
+    decide, _ = linear_tester(untrimmed_ua)
+    asked = []
+
+    def logged(codes):
+        asked.extend(codes)
+        return decide(codes)
+
+    assert scan_flip(logged) == flip
+    assert sorted(asked) == sorted(decided)
+    assert asked[0] == 0
+
+
+@pytest.mark.parametrize("answer", [[], [0, 1], [2]])
+def test_garbled_scan_fails(answer):
+    print(f"trim: scan answered {answer}")
+    with pytest.raises(TrimLogError, match="the scan returned"):
+        scan_flip(lambda codes: answer)
