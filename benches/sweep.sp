@@ -1,4 +1,4 @@
-isar conversion sweep at trim 0
+isar conversion sweep
 .include $ROOT/spice/isar.spice
 
 * supplies and references
@@ -22,24 +22,39 @@ isense return iin pwl(0 0.1u
 rsource iin return 1meg
 csource iin return 2p
 
-* clock, reset and trim pins
+* clock and reset
 vclk clksrc 0 pulse(0 {vdd} 124.5n 1n 1n 124n 250n)
 rclk clksrc clk 50
 vrst rstsrc 0 pwl(0 0 500n 0 501n {vdd})
 rrst rstsrc rst_n 1k
-rt4 t4 0 1k
-rt3 t3 0 1k
-rt2 t2 0 1k
-rt1 t1 0 1k
-rt0 t0 0 1k
+
+* trim pins from a two's complement code, 0 unless the run sets the variable trim_code
+.param trim_code = 0
+.param trim_bits = {trim_code + 32 - 32 * floor((trim_code + 32) / 32)}
+vt4 t4src 0 {vdd * (floor(trim_bits / 16) - 2 * floor(trim_bits / 32))}
+vt3 t3src 0 {vdd * (floor(trim_bits / 8) - 2 * floor(trim_bits / 16))}
+vt2 t2src 0 {vdd * (floor(trim_bits / 4) - 2 * floor(trim_bits / 8))}
+vt1 t1src 0 {vdd * (floor(trim_bits / 2) - 2 * floor(trim_bits / 4))}
+vt0 t0src 0 {vdd * (trim_bits - 2 * floor(trim_bits / 2))}
+rt4 t4src t4 1k
+rt3 t3src t3 1k
+rt2 t2src t2 1k
+rt1 t1src t1 1k
+rt0 t0src t0 1k
 
 xdut vdd vss iin iref ibias vcm clk rst_n t4 t3 t2 t1 t0
 + code7 code6 code5 code4 code3 code2 code1 code0 eoc isar
 
 .control
+if $?trim_code
+  echo "sweep: trim code $trim_code"
+  alterparam trim_code = $trim_code
+  reset
+end
 echo "sweep: 12 conversions, about 31 us of transient"
 save v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(eoc) i(vdd) v(clk) v(rst_n)
-tran 0.5n 31.2u
+* A maximum step of 2 ns gave the same 12 codes as 0.5 ns in half the time at tt.
+tran 0.5n 31.2u 0 2n
 
 * read each conversion at its eoc pulse
 let inputs = vector(12)

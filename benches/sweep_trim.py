@@ -5,7 +5,6 @@ import os
 import re
 import subprocess
 import sys
-from pathlib import Path
 
 from offset import trim
 from tester import KIT_CELLS, ROOT, SimulationError, Tester
@@ -14,8 +13,8 @@ from isar.transition import TransitionError
 from isar.trim import TrimLogError
 
 
-def sweep_deck(tester, code):
-    """The conversion sweep deck with the trim pins tied to the chosen code."""
+def sweep_deck(tester):
+    """The conversion sweep deck under this corner's header and netlist, as a deck testbench gets them."""
     folder = tester.folder
     logic = folder / "sar_logic.vvp"
     logic.unlink(missing_ok=True)
@@ -25,29 +24,26 @@ def sweep_deck(tester, code):
     top = top.replace(".include isar_analog.spice", f".include {ROOT}/spice/isar_analog.spice")
     (folder / "isar.spice").write_text(top)
 
-    lines = (ROOT / "benches" / "sweep.sp").read_text().splitlines()
-    deck = [f"isar sweep at trim code {code}", tester.header, f".include {tester.netlist}",
-            f".include {os.environ.get('PDK_ROOT', '/opt/pdk')}/{KIT_CELLS}"]
-    for line in lines[1:]:
-        if line.startswith(".include $ROOT/spice/isar.spice"):
-            line = f".include {folder / 'isar.spice'}"
-        elif match := re.match(r"rt(\d) t\d 0 1k", line):
-            bit = int(match[1])
-            line = f"vt{bit} t{bit}src 0 {((code & 31) >> bit & 1) * tester.vdd:g}\nrt{bit} t{bit}src t{bit} 1k"
-        deck.append(line)
-    return "\n".join(deck) + "\n"
+    title, *body = (ROOT / "benches" / "sweep.sp").read_text().replace("$ROOT/spice/isar.spice", str(folder / "isar.spice")).splitlines()
+    head = [title, tester.header, f".include {tester.netlist}", f".include {os.environ.get('PDK_ROOT', '/opt/pdk')}/{KIT_CELLS}"]
+    return "\n".join(head + body) + "\n"
 
 
 def main():
+    session = None
     try:
         tester = Tester.from_environment(label="sweep_trim")
         print("sweep_trim: production trim", flush=True)
-        chosen = trim(tester, "tester.log")
+        session = tester.session("trim")
+        session.settle()
+        chosen = trim(session, "tester.log")
+        session.close()
         print(f"sweep_trim: trim code {chosen.code}, offset {chosen.error_na:+.1f} nA", flush=True)
 
         print("sweep_trim: conversion sweep", flush=True)
-        (tester.folder / "sweep.sp").write_text(sweep_deck(tester, chosen.code))
-        result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=tester.folder, capture_output=True, text=True)
+        (tester.folder / "sweep.sp").write_text(sweep_deck(tester))
+        result = subprocess.run(["ngspice", "-b", "-D", f"trim_code={chosen.code}", "sweep.sp"], cwd=tester.folder,
+                                capture_output=True, text=True)
         text = result.stdout + result.stderr
         (tester.folder / "sweep.log").write_text(text)
         figure = re.search(r"(?m)^code_error_lsb = (\S+)$", text)
@@ -56,6 +52,9 @@ def main():
     except (SimulationError, TransitionError, TrimLogError) as error:
         print(f"sweep_trim: {error}", file=sys.stderr)
         return 1
+    finally:
+        if session:
+            session.close()
 
     print("\n".join(re.findall(r"(?m)^conversion .*$", text)))
     print(f"trim_code = {chosen.code}")
