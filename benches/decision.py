@@ -3,7 +3,7 @@
 
 import sys
 
-from tester import SETTLE_STROBES, WINDOW_UA, SimulationError, Tester
+from tester import SETTLE_STROBES, WINDOW_UA, SimulationError, Tester, report_cpu
 
 from isar.transition import LSB_UA, TransitionError
 
@@ -60,6 +60,7 @@ def main():
               f"{edges[strobe]} rdy edges, {'wrong' if wrong else 'right'}")
     print(f"balanced_multiple_rdy = {multiple}")
     print(f"errors = {errors}")
+    report_cpu("decision")
     return 0
 
 

@@ -6,7 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-from tester import CELLS, ROOT, WINDOW_UA, SimulationError, Tester
+from tester import CELLS, ROOT, WINDOW_UA, SimulationError, Tester, report_cpu
 
 from isar.transition import TransitionError, offset_na
 from isar.trim import TARGET_UA, TrimLogError, production_trim
@@ -89,6 +89,7 @@ def main():
     print(f"pre_na = {abs(pre):.2f}")
     print(f"post_na = {abs(post):.2f}")
     print(f"post27_na = {abs(post27):.2f}")
+    report_cpu("offset")
     return 0
 
 

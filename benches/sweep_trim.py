@@ -7,7 +7,7 @@ import subprocess
 import sys
 
 from offset import trim
-from tester import KIT_CELLS, ROOT, SimulationError, Tester
+from tester import KIT_CELLS, ROOT, SimulationError, Tester, report_cpu
 
 from isar.transition import TransitionError
 from isar.trim import TrimLogError
@@ -59,6 +59,7 @@ def main():
     print("\n".join(re.findall(r"(?m)^conversion .*$", text)))
     print(f"trim_code = {chosen.code}")
     print(f"code_error_lsb = {float(figure[1]):g}")
+    report_cpu("sweep_trim")
     return 0
 
 

@@ -3,6 +3,7 @@
 import copy
 import os
 import re
+import resource
 import select
 import subprocess
 import sys
@@ -31,6 +32,12 @@ CELLS = ["bias", "tia", "preamp", "latch", "dac_unit", "trim_dac"]
 
 class SimulationError(RuntimeError):
     pass
+
+
+def report_cpu(label):
+    """Print the CPU time of the simulations that this run has waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"{label}: simulations used {usage.ru_utime + usage.ru_stime:.1f} CPU seconds", flush=True)
 
 
 class Tester:
