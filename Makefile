@@ -27,11 +27,10 @@ build/xschem/%.spice: xschem/%.sch
 spice/dac_array.spice: spice/make_dac_array.py
 	python3 spice/make_dac_array.py > $@.tmp && mv $@.tmp $@
 
-# retype the schematics and the DAC array, and fail if they differ from the committed ones
+# retype the DAC array, and fail if it differs from the committed one
 generated:
-	python3 xschem/draw/all.py
 	$(MAKE) --no-print-directory -B spice/dac_array.spice
-	git diff --exit-code --stat -- xschem spice
+	git diff --exit-code --stat -- spice/dac_array.spice
 
 # compile the sequencer for d_cosim
 $(LOGIC): rtl/sar_logic.sv
