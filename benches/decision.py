@@ -18,18 +18,19 @@ def main():
         tester = Tester.from_environment(label="decision")
 
         # static thresholds at the target codes, fine enough that the balanced cases sit at balance
+        # Each code gets a session of its own, because a full-scale DAC step kicks the unit gate line and
+        # shifts the DAC current for microseconds after it.
         thresholds = {}
-        session = tester.session("thresholds", dac_code=1)
-        try:
-            for code in sorted({target for _, target, _ in CASES}):
-                print(f"decision: static threshold at code {code}", flush=True)
-                for _ in range(SETTLE_STROBES):
-                    session.strobe(sense_ua=code * LSB_UA, dac_code=code)
+        for code in sorted({target for _, target, _ in CASES}):
+            print(f"decision: static threshold at code {code}", flush=True)
+            session = tester.session(f"threshold{code}", dac_code=code, sense_ua=code * LSB_UA)
+            try:
+                session.settle()
                 thresholds[code] = session.transition(0, code * LSB_UA - WINDOW_UA, code * LSB_UA + WINDOW_UA,
                                                       BALANCE_UA)
-                print(f"threshold_code{code}_ua = {thresholds[code]:.6f}")
-        finally:
-            session.close()
+            finally:
+                session.close()
+            print(f"threshold_code{code}_ua = {thresholds[code]:.6f}")
 
         # full-scale steps, one case a segment
         codes = [CASES[0][0]] * SETTLE_STROBES
