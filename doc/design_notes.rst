@@ -157,6 +157,15 @@ Trim scan settling
    A trim source switched from its dump node to the summing node first charges its drain and kicks
    the PMOS bias line. The scan therefore holds each trim code for two strobes and reads the second.
 
+Threshold bisected right after a full-scale step
+   The decision testbench first measured both static thresholds in one session, switching the DAC
+   from code 1 to code 255 between them. The step kicks the gate line of the 263 unit devices, and the
+   DAC current took microseconds to return, so an early decision at 63.75 uA came out 1 and fixed the
+   upper end of the bisection. The code-255 threshold came out as 63.749998 uA at tt and at
+   ss_hot_highrc, against 63.7725 uA from the earlier ramps. Each threshold now has a session that
+   starts at its own code, which gives 63.7715 uA at tt (``signoff sim signoff/isar.toml decision
+   --corner tt``).
+
 Loop gain reference phase
    The first loop bench started at 10 kHz, where the 1 MOhm and 2 pF of the source already take 39
    degrees, and took the margin against that phase. The sweep now starts at 1 Hz and the margin is
