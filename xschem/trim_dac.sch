@@ -4,314 +4,196 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by xschem/draw/trim_dac.py, which is the source to edit. Rebuild with python3 xschem/draw/all.py.} -1600 -760 0 0 0.2 0.2 {}
-T {Signed trim DAC} -1600 -700 0 0 0.4 0.4 {}
-C {iopin.sym} -1600 -600 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -1600 -560 0 0 {name=p2 lab=vss}
-C {iopin.sym} -1600 -520 0 0 {name=p3 lab=sum}
-C {ipin.sym} -1600 -480 0 0 {name=p4 lab=t4}
-C {ipin.sym} -1600 -440 0 0 {name=p5 lab=t3}
-C {ipin.sym} -1600 -400 0 0 {name=p6 lab=t2}
-C {ipin.sym} -1600 -360 0 0 {name=p7 lab=t1}
-C {ipin.sym} -1600 -320 0 0 {name=p8 lab=t0}
-C {ipin.sym} -1600 -280 0 0 {name=p9 lab=t4_n}
-C {ipin.sym} -1600 -240 0 0 {name=p10 lab=t3_n}
-C {ipin.sym} -1600 -200 0 0 {name=p11 lab=t2_n}
-C {ipin.sym} -1600 -160 0 0 {name=p12 lab=t1_n}
-C {ipin.sym} -1600 -120 0 0 {name=p13 lab=t0_n}
-C {ipin.sym} -1600 -80 0 0 {name=p14 lab=vbn}
-C {ipin.sym} -1600 -40 0 0 {name=p15 lab=vcasc}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M1 L=19 W=4.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 170 2 0 {name=l1 sig_type=std_logic lab=ncopy}
-C {lab_pin.sym} -20 200 0 0 {name=l2 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 20 230 2 0 {name=l3 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 200 2 0 {name=l4 sig_type=std_logic lab=vss}
-T {W/L 4.2/19: DAC unit copy, 250 nA} 60 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M2 L=2.5 W=0.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 70 2 0 {name=l5 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} -20 100 0 0 {name=l6 sig_type=std_logic lab=vcasc}
-C {lab_pin.sym} 20 130 2 0 {name=l7 sig_type=std_logic lab=ncopy}
-C {lab_pin.sym} 20 100 2 0 {name=l8 sig_type=std_logic lab=vss}
-T {W/L 0.7/2.5: DAC cascode density} 60 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=M3a L=10 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -270 2 0 {name=l9 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} -20 -300 0 0 {name=l10 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 20 -330 2 0 {name=l11 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 -300 2 0 {name=l12 sig_type=std_logic lab=vdd}
-T {W/L 0.5/10: eight diode units of 31.25 nA, repeated because nf=1 and nf=8 carry 4 % apart} 60 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -150 -300 0 0 {name=M3b L=10 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -130 -270 2 0 {name=l13 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} -170 -300 0 0 {name=l14 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} -130 -330 2 0 {name=l15 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -130 -300 2 0 {name=l16 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} -300 -300 0 0 {name=M3c L=10 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -280 -270 2 0 {name=l17 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} -320 -300 0 0 {name=l18 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} -280 -330 2 0 {name=l19 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -280 -300 2 0 {name=l20 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} -450 -300 0 0 {name=M3d L=10 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -430 -270 2 0 {name=l21 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} -470 -300 0 0 {name=l22 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} -430 -330 2 0 {name=l23 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -430 -300 2 0 {name=l24 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} -600 -300 0 0 {name=M3e L=10 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -580 -270 2 0 {name=l25 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} -620 -300 0 0 {name=l26 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} -580 -330 2 0 {name=l27 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -580 -300 2 0 {name=l28 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} -750 -300 0 0 {name=M3f L=10 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -730 -270 2 0 {name=l29 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} -770 -300 0 0 {name=l30 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} -730 -330 2 0 {name=l31 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -730 -300 2 0 {name=l32 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} -900 -300 0 0 {name=M3g L=10 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -880 -270 2 0 {name=l33 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} -920 -300 0 0 {name=l34 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} -880 -330 2 0 {name=l35 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -880 -300 2 0 {name=l36 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} -1050 -300 0 0 {name=M3h L=10 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -1030 -270 2 0 {name=l37 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} -1070 -300 0 0 {name=l38 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} -1030 -330 2 0 {name=l39 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -1030 -300 2 0 {name=l40 sig_type=std_logic lab=vdd}
-C {capa.sym} -100 0 0 0 {name=C1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -100 -30 2 0 {name=l41 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} -100 30 2 0 {name=l42 sig_type=std_logic lab=vdd}
-T {estimated wire load} -40 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M4a L=19 W=4.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 170 2 0 {name=l43 sig_type=std_logic lab=nsink}
-C {lab_pin.sym} 380 200 0 0 {name=l44 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 420 230 2 0 {name=l45 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 420 200 2 0 {name=l46 sig_type=std_logic lab=vss}
-T {W/L 4.2/19: two DAC units, 500 nA} 460 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=M4b L=19 W=4.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 270 2 0 {name=l47 sig_type=std_logic lab=nsink}
-C {lab_pin.sym} 380 300 0 0 {name=l48 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 420 330 2 0 {name=l49 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 420 300 2 0 {name=l50 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=M5 L=2.5 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 70 2 0 {name=l51 sig_type=std_logic lab=sum}
-C {lab_pin.sym} 380 100 0 0 {name=l52 sig_type=std_logic lab=vcasc}
-C {lab_pin.sym} 420 130 2 0 {name=l53 sig_type=std_logic lab=nsink}
-C {lab_pin.sym} 420 100 2 0 {name=l54 sig_type=std_logic lab=vss}
-T {W/L 1.4/2.5: DAC cascode density} 460 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -150 0 0 {name=M10_0 L=10 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 -120 2 0 {name=l55 sig_type=std_logic lab=p0}
-C {lab_pin.sym} 780 -150 0 0 {name=l56 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 820 -180 2 0 {name=l57 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 820 -150 2 0 {name=l58 sig_type=std_logic lab=vdd}
-T {bit 0: 1 source units, 31.25 nA} 860 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 150 0 0 {name=M11 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 180 2 0 {name=l59 sig_type=std_logic lab=sum}
-C {lab_pin.sym} 680 150 0 0 {name=l60 sig_type=std_logic lab=t0_n}
-C {lab_pin.sym} 720 120 2 0 {name=l61 sig_type=std_logic lab=p0}
-C {lab_pin.sym} 720 150 2 0 {name=l62 sig_type=std_logic lab=vdd}
-T {minimum switch} 760 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 150 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 180 2 0 {name=l63 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 880 150 0 0 {name=l64 sig_type=std_logic lab=t0}
-C {lab_pin.sym} 920 120 2 0 {name=l65 sig_type=std_logic lab=p0}
-C {lab_pin.sym} 920 150 2 0 {name=l66 sig_type=std_logic lab=vdd}
-T {minimum switch} 960 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -150 0 0 {name=M13_0 L=10 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 -120 2 0 {name=l67 sig_type=std_logic lab=p1}
-C {lab_pin.sym} 1180 -150 0 0 {name=l68 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1220 -180 2 0 {name=l69 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1220 -150 2 0 {name=l70 sig_type=std_logic lab=vdd}
-T {bit 1: 2 source units, 62.5 nA} 1260 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=M13_1 L=10 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 -270 2 0 {name=l71 sig_type=std_logic lab=p1}
-C {lab_pin.sym} 1180 -300 0 0 {name=l72 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1220 -330 2 0 {name=l73 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1220 -300 2 0 {name=l74 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 150 0 0 {name=M14 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 180 2 0 {name=l75 sig_type=std_logic lab=sum}
-C {lab_pin.sym} 1080 150 0 0 {name=l76 sig_type=std_logic lab=t1_n}
-C {lab_pin.sym} 1120 120 2 0 {name=l77 sig_type=std_logic lab=p1}
-C {lab_pin.sym} 1120 150 2 0 {name=l78 sig_type=std_logic lab=vdd}
-T {minimum switch} 1160 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 150 0 0 {name=M15 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 180 2 0 {name=l79 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1280 150 0 0 {name=l80 sig_type=std_logic lab=t1}
-C {lab_pin.sym} 1320 120 2 0 {name=l81 sig_type=std_logic lab=p1}
-C {lab_pin.sym} 1320 150 2 0 {name=l82 sig_type=std_logic lab=vdd}
-T {minimum switch} 1360 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -150 0 0 {name=M16_0 L=10 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 -120 2 0 {name=l83 sig_type=std_logic lab=p2}
-C {lab_pin.sym} 1580 -150 0 0 {name=l84 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1620 -180 2 0 {name=l85 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1620 -150 2 0 {name=l86 sig_type=std_logic lab=vdd}
-T {bit 2: 4 source units, 125 nA} 1660 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -300 0 0 {name=M16_1 L=10 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 -270 2 0 {name=l87 sig_type=std_logic lab=p2}
-C {lab_pin.sym} 1580 -300 0 0 {name=l88 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1620 -330 2 0 {name=l89 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1620 -300 2 0 {name=l90 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -450 0 0 {name=M16_2 L=10 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 -420 2 0 {name=l91 sig_type=std_logic lab=p2}
-C {lab_pin.sym} 1580 -450 0 0 {name=l92 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1620 -480 2 0 {name=l93 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1620 -450 2 0 {name=l94 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -600 0 0 {name=M16_3 L=10 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 -570 2 0 {name=l95 sig_type=std_logic lab=p2}
-C {lab_pin.sym} 1580 -600 0 0 {name=l96 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1620 -630 2 0 {name=l97 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1620 -600 2 0 {name=l98 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 150 0 0 {name=M17 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 180 2 0 {name=l99 sig_type=std_logic lab=sum}
-C {lab_pin.sym} 1480 150 0 0 {name=l100 sig_type=std_logic lab=t2_n}
-C {lab_pin.sym} 1520 120 2 0 {name=l101 sig_type=std_logic lab=p2}
-C {lab_pin.sym} 1520 150 2 0 {name=l102 sig_type=std_logic lab=vdd}
-T {minimum switch} 1560 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 150 0 0 {name=M18 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1720 180 2 0 {name=l103 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1680 150 0 0 {name=l104 sig_type=std_logic lab=t2}
-C {lab_pin.sym} 1720 120 2 0 {name=l105 sig_type=std_logic lab=p2}
-C {lab_pin.sym} 1720 150 2 0 {name=l106 sig_type=std_logic lab=vdd}
-T {minimum switch} 1760 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -150 0 0 {name=M19_0 L=10 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 -120 2 0 {name=l107 sig_type=std_logic lab=p3}
-C {lab_pin.sym} 1980 -150 0 0 {name=l108 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2020 -180 2 0 {name=l109 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2020 -150 2 0 {name=l110 sig_type=std_logic lab=vdd}
-T {bit 3: 8 source units, 250 nA} 2060 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -300 0 0 {name=M19_1 L=10 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 -270 2 0 {name=l111 sig_type=std_logic lab=p3}
-C {lab_pin.sym} 1980 -300 0 0 {name=l112 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2020 -330 2 0 {name=l113 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2020 -300 2 0 {name=l114 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -450 0 0 {name=M19_2 L=10 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 -420 2 0 {name=l115 sig_type=std_logic lab=p3}
-C {lab_pin.sym} 1980 -450 0 0 {name=l116 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2020 -480 2 0 {name=l117 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2020 -450 2 0 {name=l118 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -600 0 0 {name=M19_3 L=10 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 -570 2 0 {name=l119 sig_type=std_logic lab=p3}
-C {lab_pin.sym} 1980 -600 0 0 {name=l120 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2020 -630 2 0 {name=l121 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2020 -600 2 0 {name=l122 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -750 0 0 {name=M19_4 L=10 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 -720 2 0 {name=l123 sig_type=std_logic lab=p3}
-C {lab_pin.sym} 1980 -750 0 0 {name=l124 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2020 -780 2 0 {name=l125 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2020 -750 2 0 {name=l126 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -900 0 0 {name=M19_5 L=10 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 -870 2 0 {name=l127 sig_type=std_logic lab=p3}
-C {lab_pin.sym} 1980 -900 0 0 {name=l128 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2020 -930 2 0 {name=l129 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2020 -900 2 0 {name=l130 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -1050 0 0 {name=M19_6 L=10 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 -1020 2 0 {name=l131 sig_type=std_logic lab=p3}
-C {lab_pin.sym} 1980 -1050 0 0 {name=l132 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2020 -1080 2 0 {name=l133 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2020 -1050 2 0 {name=l134 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -1200 0 0 {name=M19_7 L=10 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 -1170 2 0 {name=l135 sig_type=std_logic lab=p3}
-C {lab_pin.sym} 1980 -1200 0 0 {name=l136 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2020 -1230 2 0 {name=l137 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2020 -1200 2 0 {name=l138 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 150 0 0 {name=M20 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1920 180 2 0 {name=l139 sig_type=std_logic lab=sum}
-C {lab_pin.sym} 1880 150 0 0 {name=l140 sig_type=std_logic lab=t3_n}
-C {lab_pin.sym} 1920 120 2 0 {name=l141 sig_type=std_logic lab=p3}
-C {lab_pin.sym} 1920 150 2 0 {name=l142 sig_type=std_logic lab=vdd}
-T {minimum switch} 1960 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 150 0 0 {name=M21 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 180 2 0 {name=l143 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2080 150 0 0 {name=l144 sig_type=std_logic lab=t3}
-C {lab_pin.sym} 2120 120 2 0 {name=l145 sig_type=std_logic lab=p3}
-C {lab_pin.sym} 2120 150 2 0 {name=l146 sig_type=std_logic lab=vdd}
-T {minimum switch} 2160 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -150 0 0 {name=M22_0 L=10 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 -120 2 0 {name=l147 sig_type=std_logic lab=p4}
-C {lab_pin.sym} 2380 -150 0 0 {name=l148 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2420 -180 2 0 {name=l149 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2420 -150 2 0 {name=l150 sig_type=std_logic lab=vdd}
-T {bit 4: 16 source units, 500 nA} 2460 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -300 0 0 {name=M22_1 L=10 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 -270 2 0 {name=l151 sig_type=std_logic lab=p4}
-C {lab_pin.sym} 2380 -300 0 0 {name=l152 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2420 -330 2 0 {name=l153 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2420 -300 2 0 {name=l154 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -450 0 0 {name=M22_2 L=10 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 -420 2 0 {name=l155 sig_type=std_logic lab=p4}
-C {lab_pin.sym} 2380 -450 0 0 {name=l156 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2420 -480 2 0 {name=l157 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2420 -450 2 0 {name=l158 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -600 0 0 {name=M22_3 L=10 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 -570 2 0 {name=l159 sig_type=std_logic lab=p4}
-C {lab_pin.sym} 2380 -600 0 0 {name=l160 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2420 -630 2 0 {name=l161 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2420 -600 2 0 {name=l162 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -750 0 0 {name=M22_4 L=10 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 -720 2 0 {name=l163 sig_type=std_logic lab=p4}
-C {lab_pin.sym} 2380 -750 0 0 {name=l164 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2420 -780 2 0 {name=l165 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2420 -750 2 0 {name=l166 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -900 0 0 {name=M22_5 L=10 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 -870 2 0 {name=l167 sig_type=std_logic lab=p4}
-C {lab_pin.sym} 2380 -900 0 0 {name=l168 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2420 -930 2 0 {name=l169 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2420 -900 2 0 {name=l170 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -1050 0 0 {name=M22_6 L=10 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 -1020 2 0 {name=l171 sig_type=std_logic lab=p4}
-C {lab_pin.sym} 2380 -1050 0 0 {name=l172 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2420 -1080 2 0 {name=l173 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2420 -1050 2 0 {name=l174 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -1200 0 0 {name=M22_7 L=10 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 -1170 2 0 {name=l175 sig_type=std_logic lab=p4}
-C {lab_pin.sym} 2380 -1200 0 0 {name=l176 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2420 -1230 2 0 {name=l177 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2420 -1200 2 0 {name=l178 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -1350 0 0 {name=M22_8 L=10 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 -1320 2 0 {name=l179 sig_type=std_logic lab=p4}
-C {lab_pin.sym} 2380 -1350 0 0 {name=l180 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2420 -1380 2 0 {name=l181 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2420 -1350 2 0 {name=l182 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -1500 0 0 {name=M22_9 L=10 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 -1470 2 0 {name=l183 sig_type=std_logic lab=p4}
-C {lab_pin.sym} 2380 -1500 0 0 {name=l184 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2420 -1530 2 0 {name=l185 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2420 -1500 2 0 {name=l186 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -1650 0 0 {name=M22_10 L=10 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 -1620 2 0 {name=l187 sig_type=std_logic lab=p4}
-C {lab_pin.sym} 2380 -1650 0 0 {name=l188 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2420 -1680 2 0 {name=l189 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2420 -1650 2 0 {name=l190 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -1800 0 0 {name=M22_11 L=10 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 -1770 2 0 {name=l191 sig_type=std_logic lab=p4}
-C {lab_pin.sym} 2380 -1800 0 0 {name=l192 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2420 -1830 2 0 {name=l193 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2420 -1800 2 0 {name=l194 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -1950 0 0 {name=M22_12 L=10 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 -1920 2 0 {name=l195 sig_type=std_logic lab=p4}
-C {lab_pin.sym} 2380 -1950 0 0 {name=l196 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2420 -1980 2 0 {name=l197 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2420 -1950 2 0 {name=l198 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -2100 0 0 {name=M22_13 L=10 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 -2070 2 0 {name=l199 sig_type=std_logic lab=p4}
-C {lab_pin.sym} 2380 -2100 0 0 {name=l200 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2420 -2130 2 0 {name=l201 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2420 -2100 2 0 {name=l202 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -2250 0 0 {name=M22_14 L=10 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 -2220 2 0 {name=l203 sig_type=std_logic lab=p4}
-C {lab_pin.sym} 2380 -2250 0 0 {name=l204 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2420 -2280 2 0 {name=l205 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2420 -2250 2 0 {name=l206 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -2400 0 0 {name=M22_15 L=10 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 -2370 2 0 {name=l207 sig_type=std_logic lab=p4}
-C {lab_pin.sym} 2380 -2400 0 0 {name=l208 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2420 -2430 2 0 {name=l209 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2420 -2400 2 0 {name=l210 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 150 0 0 {name=M23 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320 180 2 0 {name=l211 sig_type=std_logic lab=sum}
-C {lab_pin.sym} 2280 150 0 0 {name=l212 sig_type=std_logic lab=t4}
-C {lab_pin.sym} 2320 120 2 0 {name=l213 sig_type=std_logic lab=p4}
-C {lab_pin.sym} 2320 150 2 0 {name=l214 sig_type=std_logic lab=vdd}
-T {minimum switch} 2360 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 150 0 0 {name=M24 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2520 180 2 0 {name=l215 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2480 150 0 0 {name=l216 sig_type=std_logic lab=t4_n}
-C {lab_pin.sym} 2520 120 2 0 {name=l217 sig_type=std_logic lab=p4}
-C {lab_pin.sym} 2520 150 2 0 {name=l218 sig_type=std_logic lab=vdd}
-T {minimum switch} 2560 100 0 0 0.2 0.2 {}
+T {Signed trim DAC} -200 -680 0 0 0.4 0.4 {}
+T {Bias leg} -190 -590 0 0 0.3 0.3 {}
+T {Binary sources steered to sum or to vss} 520 -590 0 0 0.3 0.3 {}
+T {Fixed sink of 16 steps} 180 -320 0 0 0.3 0.3 {}
+T {estimated wire load} -190 -420 0 0 0.2 0.2 {}
+T {W/L 0.5/10: eight diode
+units of 31.25 nA, repeated
+because nf=1 and nf=8
+carry 4 % apart} -190 -330 0 0 0.2 0.2 {}
+T {W/L 0.7/2.5: DAC
+cascode density} -190 -200 0 0 0.2 0.2 {}
+T {W/L 4.2/19: DAC unit
+copy, 250 nA} -190 -40 0 0 0.2 0.2 {}
+T {W/L 1.4/2.5: DAC
+cascode density} 330 -110 0 0 0.2 0.2 {}
+T {W/L 4.2/19: two DAC
+units, 500 nA} 320 80 0 0 0.2 0.2 {}
+T {bit 0: 1 source unit, 31.25 nA
+minimum switches} 490 -170 0 0 0.2 0.2 {}
+T {bit 1: 2 source units, 62.5 nA
+minimum switches} 840 -170 0 0 0.2 0.2 {}
+T {bit 2: 4 source units, 125 nA
+minimum switches} 1190 -170 0 0 0.2 0.2 {}
+T {bit 3: 8 source units, 250 nA
+minimum switches} 1540 -170 0 0 0.2 0.2 {}
+T {bit 4: 16 source units, 500 nA
+minimum switches} 1890 -170 0 0 0.2 0.2 {}
+N -200 -500 -40 -500 {lab=vdd}
+N -40 -500 100 -500 {lab=vdd}
+N 100 -500 600 -500 {lab=vdd}
+N 600 -500 950 -500 {lab=vdd}
+N 950 -500 1300 -500 {lab=vdd}
+N 1300 -500 1650 -500 {lab=vdd}
+N 1650 -500 2000 -500 {lab=vdd}
+N 60 -460 560 -460 {lab=vbp}
+N 560 -460 910 -460 {lab=vbp}
+N 910 -460 1260 -460 {lab=vbp}
+N 1260 -460 1610 -460 {lab=vbp}
+N 1610 -460 1960 -460 {lab=vbp}
+N 300 -200 550 -200 {lab=sum}
+N 550 -200 900 -200 {lab=sum}
+N 900 -200 1250 -200 {lab=sum}
+N 1250 -200 1600 -200 {lab=sum}
+N 1600 -200 1950 -200 {lab=sum}
+N 1950 -200 2250 -200 {lab=sum}
+N 100 -400 100 -430 {lab=vdd}
+N 100 -430 100 -500 {lab=vdd}
+N 60 -400 60 -460 {lab=vbp}
+N 60 -400 60 -350 {lab=vbp}
+N 60 -350 100 -350 {lab=vbp}
+N 100 -370 100 -350 {lab=vbp}
+N 100 -350 100 -180 {lab=vbp}
+N -40 -430 -40 -500 {lab=vdd}
+N -40 -370 -40 -350 {lab=vbp}
+N -40 -350 60 -350 {lab=vbp}
+N 100 -120 100 -30 {lab=ncopy}
+N 100 0 100 30 {lab=vss}
+N 100 30 100 200 {lab=vss}
+N -200 -100 60 -100 {lab=vcasc}
+N 60 -150 60 -100 {lab=vcasc}
+N 60 -100 260 -100 {lab=vcasc}
+N 260 -100 260 -150 {lab=vcasc}
+N -200 60 60 60 {lab=vbn}
+N 60 0 60 60 {lab=vbn}
+N 60 60 260 60 {lab=vbn}
+N 260 60 260 0 {lab=vbn}
+N 300 -180 300 -200 {lab=sum}
+N 300 -120 300 -30 {lab=nsink}
+N 300 0 300 30 {lab=vss}
+N 300 30 300 200 {lab=vss}
+N -200 200 100 200 {lab=vss}
+N 100 200 300 200 {lab=vss}
+N 600 -400 600 -430 {lab=vdd}
+N 600 -430 600 -500 {lab=vdd}
+N 560 -400 560 -460 {lab=vbp}
+N 600 -370 600 -330 {lab=p0}
+N 550 -330 600 -330 {lab=p0}
+N 600 -330 650 -330 {lab=p0}
+N 550 -330 550 -310 {lab=p0}
+N 650 -330 650 -310 {lab=p0}
+N 550 -250 550 -200 {lab=sum}
+N 650 -250 650 -230 {lab=vss}
+N 510 -280 480 -280 {lab=t0_n}
+N 690 -280 720 -280 {lab=t0}
+N 950 -400 950 -430 {lab=vdd}
+N 950 -430 950 -500 {lab=vdd}
+N 910 -400 910 -460 {lab=vbp}
+N 950 -370 950 -330 {lab=p1}
+N 900 -330 950 -330 {lab=p1}
+N 950 -330 1000 -330 {lab=p1}
+N 900 -330 900 -310 {lab=p1}
+N 1000 -330 1000 -310 {lab=p1}
+N 900 -250 900 -200 {lab=sum}
+N 1000 -250 1000 -230 {lab=vss}
+N 860 -280 830 -280 {lab=t1_n}
+N 1040 -280 1070 -280 {lab=t1}
+N 1300 -400 1300 -430 {lab=vdd}
+N 1300 -430 1300 -500 {lab=vdd}
+N 1260 -400 1260 -460 {lab=vbp}
+N 1300 -370 1300 -330 {lab=p2}
+N 1250 -330 1300 -330 {lab=p2}
+N 1300 -330 1350 -330 {lab=p2}
+N 1250 -330 1250 -310 {lab=p2}
+N 1350 -330 1350 -310 {lab=p2}
+N 1250 -250 1250 -200 {lab=sum}
+N 1350 -250 1350 -230 {lab=vss}
+N 1210 -280 1180 -280 {lab=t2_n}
+N 1390 -280 1420 -280 {lab=t2}
+N 1650 -400 1650 -430 {lab=vdd}
+N 1650 -430 1650 -500 {lab=vdd}
+N 1610 -400 1610 -460 {lab=vbp}
+N 1650 -370 1650 -330 {lab=p3}
+N 1600 -330 1650 -330 {lab=p3}
+N 1650 -330 1700 -330 {lab=p3}
+N 1600 -330 1600 -310 {lab=p3}
+N 1700 -330 1700 -310 {lab=p3}
+N 1600 -250 1600 -200 {lab=sum}
+N 1700 -250 1700 -230 {lab=vss}
+N 1560 -280 1530 -280 {lab=t3_n}
+N 1740 -280 1770 -280 {lab=t3}
+N 2000 -400 2000 -430 {lab=vdd}
+N 2000 -430 2000 -500 {lab=vdd}
+N 1960 -400 1960 -460 {lab=vbp}
+N 2000 -370 2000 -330 {lab=p4}
+N 1950 -330 2000 -330 {lab=p4}
+N 2000 -330 2050 -330 {lab=p4}
+N 1950 -330 1950 -310 {lab=p4}
+N 2050 -330 2050 -310 {lab=p4}
+N 1950 -250 1950 -200 {lab=sum}
+N 2050 -250 2050 -230 {lab=vss}
+N 1910 -280 1880 -280 {lab=t4}
+N 2090 -280 2120 -280 {lab=t4_n}
+C {iopin.sym} -200 -500 0 1 {name=p1 lab=vdd}
+C {iopin.sym} -200 200 0 1 {name=p2 lab=vss}
+C {iopin.sym} 2250 -200 0 0 {name=p3 lab=sum}
+C {ipin.sym} 1880 -280 0 0 {name=p4 lab=t4}
+C {ipin.sym} 1770 -280 0 1 {name=p5 lab=t3}
+C {ipin.sym} 1420 -280 0 1 {name=p6 lab=t2}
+C {ipin.sym} 1070 -280 0 1 {name=p7 lab=t1}
+C {ipin.sym} 720 -280 0 1 {name=p8 lab=t0}
+C {ipin.sym} 2120 -280 0 1 {name=p9 lab=t4_n}
+C {ipin.sym} 1530 -280 0 0 {name=p10 lab=t3_n}
+C {ipin.sym} 1180 -280 0 0 {name=p11 lab=t2_n}
+C {ipin.sym} 830 -280 0 0 {name=p12 lab=t1_n}
+C {ipin.sym} 480 -280 0 0 {name=p13 lab=t0_n}
+C {ipin.sym} -200 60 0 0 {name=p14 lab=vbn}
+C {ipin.sym} -200 -100 0 0 {name=p15 lab=vcasc}
+C {sky130_fd_pr/nfet_01v8.sym} 80 0 0 0 {name=M1 L=19 W=4.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 80 -150 0 0 {name=M2 L=2.5 W=0.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 80 -400 0 0 {name=M3[7:0] L=10 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {capa.sym} -40 -400 2 0 {name=C1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {sky130_fd_pr/nfet_01v8.sym} 280 0 0 0 {name=M4[1:0] L=19 W=4.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 280 -150 0 0 {name=M5 L=2.5 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 580 -400 0 0 {name=M10 L=10 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 530 -280 0 0 {name=M11 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 670 -280 0 1 {name=M12 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 930 -400 0 0 {name=M13[1:0] L=10 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 880 -280 0 0 {name=M14 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 -280 0 1 {name=M15 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 -400 0 0 {name=M16[3:0] L=10 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1230 -280 0 0 {name=M17 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1370 -280 0 1 {name=M18 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1630 -400 0 0 {name=M19[7:0] L=10 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1580 -280 0 0 {name=M20 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1720 -280 0 1 {name=M21 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1980 -400 0 0 {name=M22[15:0] L=10 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1930 -280 0 0 {name=M23 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2070 -280 0 1 {name=M24 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 100 -150 2 0 {name=l1 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 300 -150 2 0 {name=l2 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 100 -80 0 0 {name=l3 sig_type=std_logic lab=ncopy}
+C {lab_wire.sym} 300 -50 0 0 {name=l4 sig_type=std_logic lab=nsink}
+C {lab_wire.sym} 160 -460 0 0 {name=l5 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 550 -280 2 0 {name=l6 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 650 -280 0 0 {name=l7 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 650 -230 2 0 {name=l8 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 625 -330 0 0 {name=l9 sig_type=std_logic lab=p0}
+C {lab_pin.sym} 900 -280 2 0 {name=l10 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1000 -280 0 0 {name=l11 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1000 -230 2 0 {name=l12 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 975 -330 0 0 {name=l13 sig_type=std_logic lab=p1}
+C {lab_pin.sym} 1250 -280 2 0 {name=l14 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1350 -280 0 0 {name=l15 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1350 -230 2 0 {name=l16 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 1325 -330 0 0 {name=l17 sig_type=std_logic lab=p2}
+C {lab_pin.sym} 1600 -280 2 0 {name=l18 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1700 -280 0 0 {name=l19 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1700 -230 2 0 {name=l20 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 1675 -330 0 0 {name=l21 sig_type=std_logic lab=p3}
+C {lab_pin.sym} 1950 -280 2 0 {name=l22 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2050 -280 0 0 {name=l23 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2050 -230 2 0 {name=l24 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 2025 -330 0 0 {name=l25 sig_type=std_logic lab=p4}
