@@ -3,9 +3,15 @@
 .param period=250n
 .param nfine=61
 
-* feed the supply and the 4 MHz clock
+* feed the latch supply and the clock buffer supply apart, so that supply_ua is the latch's own
 vvdd vdd 0 {vdd}
-vclk clk 0 pulse(0 {vdd} 100n 0.1n 0.1n 124.9n {period})
+vvddclk vddclk 0 {vdd}
+
+* drive the 4 MHz clock through the converter's kit inverters
+vclk clksrc 0 pulse(0 {vdd} 100n 1n 1n 124n {period})
+rclk clksrc clk 50
+xclk1 clk 0 0 vddclk vddclk clk_n sky130_fd_sc_hd__inv_2
+xclk2 clk_n 0 0 vddclk vddclk clk_buf sky130_fd_sc_hd__inv_4
 
 * set the input difference of each strobe
 * Strobes 0 to 60 sweep from -3 mV to +3 mV in 0.1 mV steps at 0.5 V below vdd.
@@ -21,12 +27,13 @@ bsrcp srcp 0 v={vdd - drop() + diff()/2}
 bsrcn srcn 0 v={vdd - drop() - diff()/2}
 
 * drive the inputs through the preamp's output resistance
-rsrcp srcp inp 50k
-rsrcn srcn inn 50k
+* Each source resistor has the geometry of the preamp's load resistor, so that it follows the corner.
+xrsrcp srcp inp 0 sky130_fd_pr__res_high_po W=0.69 L=107 mult=1
+xrsrcn srcn inn 0 sky130_fd_pr__res_high_po W=0.69 L=107 mult=1
 cinp inp 0 10f
 cinn inn 0 10f
 
-xdut vdd 0 clk inp inn cmp rdy latch
+xdut vdd 0 clk_buf inp inn cmp rdy latch
 
 * load the outputs like the logic
 ccmp cmp 0 10f
@@ -34,34 +41,49 @@ crdy rdy 0 10f
 
 .control
 set num_threads=1
-save v(clk) v(cmp) v(rdy) i(vvdd)
+save v(vdd) v(clk) v(clk_buf) v(cmp) v(rdy) i(vvdd)
 let nstrobe = 69
 let per = 250e-9
 let tstop = nstrobe*per
 echo "running $&nstrobe strobes"
-tran 0.05n $&tstop
 
-* measure delay and cmp lead for the 5 mV strobes
+* tighten the truncation error and let the step grow to 1 ns
+* The latch regenerates in about 0.3 ns. With the default trtol a step of 0.5 ns jumps over
+* the regeneration and gives wrong decisions, even at 50 mV. With trtol=1 every strobe of a
+* 1 ns run gave the same decision and rdy edge count as a 0.05 ns run at the five corners.
+option trtol=1
+tran 0.05n $&tstop 0 1n
+
+* measure delay from the clock pin and cmp lead for the 5 mV strobes
+let half = 0.5*v(vdd)[0]
 let k = 61
 let delay = 0
 let lead = 1
+let buffer = 0
 while k < 67
-  let tstart = k*per + 100e-9
-  meas tran trdy when v(rdy)=0.9 rise=1 from=$&tstart
-  meas tran tcmp when v(cmp)=0.9 cross=1 from=$&tstart
-  let d = trdy - tstart - 0.05e-9
+  let tfrom = k*per + 90e-9
+  meas tran tclk when v(clk)=$&half rise=1 from=$&tfrom
+  meas tran tbuf when v(clk_buf)=$&half rise=1 from=$&tfrom
+  meas tran trdy when v(rdy)=0.9 rise=1 from=$&tfrom
+  meas tran tcmp when v(cmp)=0.9 cross=1 from=$&tfrom
+  let d = trdy - tclk
   if d > delay
     let delay = d
   end
   if trdy - tcmp < lead
     let lead = trdy - tcmp
   end
+  if tbuf - tclk > buffer
+    let buffer = tbuf - tclk
+  end
   let k = k + 1
 end
 let delay_ns = delay*1e9
 let cmp_lead_ns = lead*1e9
+let clock_buffer_ns = buffer*1e9
 echo "delay_ns = $&delay_ns"
 echo "cmp_lead_ns = $&cmp_lead_ns"
+echo "clock_buffer_ns = $&clock_buffer_ns"
 
 * measure static current after a decision and in reset
 meas tran i_hold avg i(vvdd) from=16.40u to=16.47u
@@ -93,10 +115,10 @@ while k < nstrobe
   let rise = seg gt prev
   let edges = mean(rise)*length(rise)
 
-  * find the first rdy edge after the strobe
+  * find the first rdy edge after the clock edge
   let index = vector(length(rise))
   let first = vecmin(rise*index + (1 - rise)*1e9)
-  let settle_ns = (i0 + first)*dt*1e9 - (k*per + 100e-9)*1e9
+  let settle_ns = (i0 + first)*dt*1e9 - (k*per + 100.5e-9)*1e9
   if edges > 0.5
     if settle_ns > slowest
       let slowest = settle_ns

@@ -5,9 +5,15 @@ vvdd vdd 0 {vdd}
 ibias vdd vbn 10u
 xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
 
-* hold inn at vcm and step inp by +1 mV and -1 mV
-vinn inn 0 0.9
-vinp inp 0 pwl(0 0.9 2u 0.9 2.01u 0.901 4u 0.901 4.01u 0.899 6u 0.899) ac 1
+* hold inp at vcm through the bench's 1 kOhm, as the converter does
+vcmsrc vcmsrc 0 0.9
+rcm vcmsrc inp 1k
+
+* drive inn from the transimpedance output, 1 mV below and then 1 mV above vcm
+* The tia's closed-loop output impedance is 5 Ohm at DC and peaks at 2.4 to 3.6 kOhm near
+* 140 MHz over the five corners, so 4 kOhm bounds it across the preamp's band.
+vtia tiasrc 0 pwl(0 0.9 2u 0.9 2.01u 0.899 4u 0.899 4.01u 0.901 6u 0.901) ac 1
+rtia tiasrc inn 4k
 
 xdut vdd 0 inp inn outp outn vbn preamp
 
@@ -17,7 +23,7 @@ cloadn outn 0 10f
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(inp) v(xdut.mid_p) v(xdut.mid_n) v(xdut.tail1) i(vvdd) v(vdd)
+save v(outp) v(outn) v(inp) v(inn) v(xdut.mid_p) v(xdut.mid_n) v(xdut.tail1) i(vvdd) v(vdd)
 echo "running transient"
 tran 1n 6u
 
@@ -33,7 +39,7 @@ echo "cm_below_vdd_v = $&cm_below_vdd_v"
 let supply_ua = -idd*1e6 - 10
 echo "supply_ua = $&supply_ua"
 
-* measure differential gain at DC
+* measure differential gain at DC, for inp - inn of +1 mV and -1 mV
 let vout = v(outp) - v(outn)
 let vmid = v(xdut.mid_p) - v(xdut.mid_n)
 meas tran vd_pos avg vout from=3.5u to=4u
