@@ -9,9 +9,9 @@ LOGIC := build/rtl/sar_logic.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEED ?= 7
 
-.PHONY: all netlists logic generated typ corners trim model datasheet test pending clean
+.PHONY: all netlists logic layout generated typ corners trim model datasheet test pending clean
 
-all: netlists logic
+all: netlists logic layout
 
 netlists: $(NETLISTS) spice/dac_array.spice
 
@@ -23,6 +23,18 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o build/xschem -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# draw the front-end cells with Magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.log; echo "magic wrote no layout for $*"; exit 1; }
 
 spice/dac_array.spice: spice/make_dac_array.py
 	python3 spice/make_dac_array.py > $@.tmp && mv $@.tmp $@
