@@ -49,17 +49,33 @@ alterparam iin_dc=0
 reset
 ac dec 40 10k 2g
 let gain = -v(out) / v(inm)
+let gainmag = mag(gain)
+meas ac gain1m find gainmag at=1meg
+* gain at 1 MHz equals the gain-bandwidth in MHz
+echo "gbw_mhz = $&gain1m"
 let loop = -v(sum) / v(inm)
 let loopdb = db(loop)
 let loopph = 180 / pi * cph(loop)
-let gainmag = mag(gain)
-meas ac gain1m find gainmag at=1meg
-meas ac fcross when loopdb=0 cross=last
-meas ac phcross find loopph at=fcross
-let pm = 180 + phcross
-let fc_mhz = fcross / 1meg
-* gain at 1 MHz equals the gain-bandwidth in MHz
-echo "gbw_mhz = $&gain1m"
+let loopph = loopph - 360 * floor(loopph[0] / 360 + 0.5)
+
+* judge the phase margin at every 0 dB crossing
+let n = length(loopdb)
+let m0 = loopdb[0,n-2]
+let m1 = loopdb[1,n-1]
+let p0 = loopph[0,n-2]
+let p1 = loopph[1,n-1]
+let f0 = real(frequency[0,n-2])
+let f1 = real(frequency[1,n-1])
+let cross = (m0 ge 0) ne (m1 ge 0)
+let crossings = mean(cross) * length(cross)
+let share = m0 / (m0 - m1 + (1 - cross))
+let margins = (180 + p0 + share * (p1 - p0)) * cross + 1000 * (1 - cross)
+let pm = vecmin(margins)
+if crossings = 0
+  let pm = -1000
+end
+let fc_mhz = vecmax((f0 + share * (f1 - f0)) * (margins eq pm)) / 1meg
+echo "crossings = $&crossings"
 echo "fcross_mhz = $&fc_mhz"
 echo "pm_deg = $&pm"
 
@@ -84,9 +100,18 @@ foreach sign 1 -1
     let loop = -v(sum) / v(inm)
     let loopdb = db(loop)
     let loopph = 180 / pi * cph(loop)
-    meas ac fcross when loopdb=0 cross=last
-    meas ac phcross find loopph at=fcross
-    let pmc = 180 + phcross
+    let loopph = loopph - 360 * floor(loopph[0] / 360 + 0.5)
+    let n = length(loopdb)
+    let m0 = loopdb[0,n-2]
+    let m1 = loopdb[1,n-1]
+    let p0 = loopph[0,n-2]
+    let p1 = loopph[1,n-1]
+    let cross = (m0 ge 0) ne (m1 ge 0)
+    let share = m0 / (m0 - m1 + (1 - cross))
+    let pmc = vecmin((180 + p0 + share * (p1 - p0)) * cross + 1000 * (1 - cross))
+    if vecmax(cross) = 0
+      let pmc = -1000
+    end
     echo "pm_{$side}clamp{$target}_deg = $&pmc"
     if pmc < $pmmin
       set pmmin = $&pmc
