@@ -13,7 +13,7 @@ array set size {
     M3 {8 1 4}
     M4 {8 1 4}
     M5 {4 1 4}
-    M6 {8 0.5 16}
+    M6 {6 0.25 4}
     M7 {4 1 16}
     M8 {5 0.5 4}
     M9 {5 0.5 12}
@@ -22,7 +22,7 @@ array set size {
 # resistors: width, length, segments of the snake; capacitors: width, length
 set rwidth 1
 array set length {R1 {27 3} R2 {122 9} R3 {9 1} R4 {18 3}}
-array set mim {C1 {17 17} C2 {20 20} C8 {27 27}}
+array set mim {C1 {17 17} C2 {19.5 19.5} C8 {27 27}}
 
 # place a kit device with its own origin at x y
 proc device {name gen x y args} {
@@ -265,8 +265,15 @@ foreach name $prow {
     set x [unit $name p [expr {$x + $gap}] [expr {$eptop + $w + 0.32}] above $w $l [expr {$nf / 2}]]
 }
 set x [unit DP2 p [expr {$x + $gap}] [expr {$eptop + $w + 0.32}] above $w $l 1]
+# At L = 0.25 the generator staggers the gate contacts of neighbouring fingers to both sides,
+# so M6 is drawn as single-finger units in parallel, each contacted above.
 lassign $size(M6) w l nf
-set x [unit M6 p [expr {$x + $gap}] [expr {$eptop + $w + 0.32}] above $w $l $nf]
+set m6units {}
+for {set k 0} {$k < $nf} {incr k} {
+    set name M6[string index abcdefgh $k]
+    set x [unit $name p [expr {$x + $gap}] [expr {$eptop + $w + 0.32}] above $w $l 1]
+    lappend m6units $name
+}
 set xpright $x
 
 # place the pair row: dummy, M1 M2 M2 M1, dummy
@@ -325,8 +332,10 @@ foreach name $prow {
 }
 rect m1 [lindex $dev(M3a,gates) 0] [expr {$dev(M3a,gate) - 0.115}] [lindex $dev(M3b,gates) end] [expr {$dev(M3a,gate) + 0.115}]
 drop top d1g [expr {($dev(M4a,x) + $dev(M4b,x)) / 2.0}] $dev(M4a,gate)
-sd M6 mid out vdd
-gate M6 top d2g
+foreach name $m6units {
+    sd $name mid out vdd
+    gate $name top d2g
+}
 sd M9 mid sum clampp
 gate M9 top vgp
 

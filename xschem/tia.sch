@@ -8,7 +8,6 @@ T {Transimpedance stage} -200 -1240 0 0 0.4 0.4 {}
 T {feedback network and clamps} -200 -1080 0 0 0.3 0.3 {}
 T {input stage} -200 -500 0 0 0.3 0.3 {}
 T {output stage} 880 -500 0 0 0.3 0.3 {}
-T {estimated wire loads} -100 420 0 0 0.3 0.3 {}
 C {iopin.sym} -200 -420 2 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 320 2 0 {name=p2 lab=vss}
 C {ipin.sym} 500 -160 2 0 {name=p3 lab=vcm}
@@ -134,8 +133,8 @@ N 100 -1000 100 -830 {lab=sum}
 N 100 -770 100 -600 {lab=out}
 N 120 -800 140 -800 {lab=vss}
 C {lab_pin.sym} 140 -800 2 0 {name=l5 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -800 2 0 {name=C2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-T {Cf 0.8 pF} 320 -850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -800 2 0 {name=C2 model=cap_mim_m3_1 W=19.5 L=19.5 MF=1 spiceprefix=X}
+T {Cf 0.8 pF with the plate fringe that the drawn cell adds} 320 -850 0 0 0.2 0.2 {}
 N 300 -1000 300 -830 {lab=sum}
 N 300 -770 300 -600 {lab=out}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -880 0 0 {name=M8 L=0.5 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -175,19 +174,3 @@ N 300 -600 520 -600 {lab=out}
 N 520 -600 820 -600 {lab=out}
 N 820 -600 1200 -600 {lab=out}
 N 1200 -600 1200 -100 {lab=out}
-C {capa.sym} 0 520 0 0 {name=C3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 490 3 0 {name=l10 sig_type=std_logic lab=d1}
-C {capa.sym} 150 520 0 0 {name=C4 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 150 490 3 0 {name=l11 sig_type=std_logic lab=d2}
-C {capa.sym} 300 520 0 0 {name=C5 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 300 490 3 0 {name=l12 sig_type=std_logic lab=tail}
-C {capa.sym} 450 520 0 0 {name=C6 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 450 490 3 0 {name=l13 sig_type=std_logic lab=out}
-C {capa.sym} 600 520 0 0 {name=C7 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 600 490 3 0 {name=l14 sig_type=std_logic lab=sum}
-N -60 550 0 550 {lab=vss}
-N 0 550 150 550 {lab=vss}
-N 150 550 300 550 {lab=vss}
-N 300 550 450 550 {lab=vss}
-N 450 550 600 550 {lab=vss}
-C {lab_pin.sym} -60 550 0 0 {name=l15 sig_type=std_logic lab=vss}
