@@ -54,7 +54,7 @@ typ: all
 	@grep -h "^conversion\|code_error_lsb\|supply_ua" build/signoff/isar.sim.sweep/spec/sweep/tt/run.log
 
 corners: all
-	signoff sim signoff/isar.toml sweep_trim decision loop dnl offset noise tia preamp latch
+	signoff sim signoff/isar.toml sweep_trim decision loop dnl offset noise tia bias preamp latch dac
 
 trim: all
 	python3 benches/offset.py --trim-only --corner tt --seed $(SEED)
