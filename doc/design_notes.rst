@@ -98,6 +98,24 @@ Margin lost with the real DAC on the summing node
    design point: 112 degrees at ss_cold and 104 degrees at ss_hot_highrc, with settling of 119 ns at
    ss_cold and noise of 17.2 nA (runs of `signoff sim` on the schematic, 2026-12-24).
 
+Gain shelf above the Miller zero
+   At ss_cold, code 255, the loop gain stayed between -1.1 and -0.97 dB from 50 to 100 MHz, with a
+   gain margin of 8.2 dB and a minimum of abs(1 + L) of 0.49. Above the zero the op-amp's gain levels
+   off at about gm1 times Rz and rolls off at a pole set by Rz and the capacitance of d2, which is
+   mostly the gate of M6. A lower Rz with or without a larger Cc, less tail current, more Cin, Cf
+   and Cin scaled together, and more clamp degeneration each cut the clamped margin at ss_hot_lowrc
+   below 45 degrees (it was 46.3 degrees before), and more degeneration also took the low clamp's
+   rail margin to 0.07 V. M6 was shrunk from 128/0.5 to 24/0.25, which raises the pole and also
+   raised the clamped margin. On the schematic the loop testbench then gives 14.5 dB and 0.721 at
+   ss_cold and 47.9 degrees clamped at ss_hot_lowrc. Extraction took the minimum of abs(1 + L) at
+   ss_cold to 0.701, mostly through the plate fringe across Cf, so the drawn Cf is 19.5 um square,
+   which gives 0.709 with 46.4 degrees clamped at ss_hot_lowrc. Both are thin margins.
+
+High clamp replica at its output limit
+   At ss_cold the high replica's output vgp sat at 84 mV with M20 at the edge of triode, and xp was
+   11.8 mV from vcm. M19 and M20 were widened from 1/1 to 8/1, which raises the replica's loop gain
+   there from 12 to 20 dB: xp is 7.0 mV from vcm and vgp is 78 mV.
+
 Preamplifier and latch
 ----------------------
 
@@ -137,6 +155,37 @@ Unit drains too low
    With a cascode of L = 1.2 um the unit drains sat at 0.20 V at ss_hot_lowrc and the gain error rose
    to 0.09 %. A cascode of L = 2.5 um and a longer bias resistor put them at 0.27 to 0.35 V.
 
+Layout
+------
+
+Drawn latch offset of 15 mV
+   The first latch layout matched its schematic and was DRC-clean, but the extracted cell decided
+   wrong on 23 strobes at every corner, with its threshold more than 15 mV from zero. Runs on copies
+   of the extracted netlist with every capacitor pair made equal brought the offset to 0.05 mV, and
+   equalising one group at a time found the causes: unequal wiring capacitance on inp and inn, clock
+   coupling into the inputs, unequal dn and dp, and unequal coupling from clk to latn and latp. About
+   50 aF of clock coupling imbalance moved the offset by 2.5 mV. The script now shields both input
+   tracks with vss, crosses every input stub over both input tracks, places the tail switch outside
+   the input pair, makes dn and dp an adjacent pair, and guards each core pair with a supply track.
+   The drawn latch flips between +0.3 and +0.6 mV at the five corners, so any change to
+   layout/latch.tcl must be followed by ``signoff run signoff/latch.toml``.
+
+Extracted latch delay
+   The extracted latch takes 4.31 ns from the clk pin to rdy at ss_cold (2.12 ns on the schematic),
+   against the 5 ns of row latch_delay. The clock buffer adds 0.2 ns of it.
+
+High-resistance poly at W = 1 um
+   The schematic's res_high_po devices in the tia are 1 um wide, which is none of the kit's drawn
+   widths (0.35, 0.69, 1.41, 2.85 and 5.73 um), so its generator refuses them. layout/tia.tcl draws them
+   with the 0.69 um generator and its maximum width raised to 1 um, which both DRC decks accept and
+   which extracts as W = 1 um. Long resistors are snakes whose segment length is set so that the
+   extracted length matches the schematic within 0.04 %.
+
+Wiring capacitance of the drawn tia
+   Magic counts each MIM capacitor's plate fringe as wiring, so the extracted tia carries 399 fF of
+   wiring capacitance, 134 fF of it on sum and 36 fF across Cf (4.5 % more Cf). The loop rows are
+   judged with it.
+
 Converter testbenches
 ---------------------
 
@@ -170,6 +219,18 @@ Loop gain reference phase
    The first loop bench started at 10 kHz, where the 1 MOhm and 2 pF of the source already take 39
    degrees, and took the margin against that phase. The sweep now starts at 1 Hz and the margin is
    read at the last 0 dB crossing.
+
+Redrawn schematics
+------------------
+
+Every leaf schematic was redrawn with wires and the schematic writer was deleted. Before any size
+change, each redrawn netlist was compared with the netlist that the writer's schematic gave, with
+``netgen -batch lvs "old.spice CELL" "new.spice CELL" $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl``.
+For preamp and latch the old netlist had its estimated wire-load capacitors deleted, because the drawn
+cells lose them. Every comparison ended "Circuits match uniquely" (bias, tia, preamp, latch, trim_dac
+and dac_unit). The trim DAC's repeated sources became instance vectors, which renames them (M3a to
+M3h become M3[7] to M3[0], for example), and with mismatch on its testbench gives the same figures
+with both netlists.
 
 Runs at the crossings
 ---------------------

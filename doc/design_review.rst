@@ -127,3 +127,67 @@ Cases of the second review
        is built.
      - tests/test_transition.py (unequal signed values in both orders); offset bench prints
        pre_na, post_na and post27_na as magnitudes.
+
+Cases of the review of the first cut
+------------------------------------
+
+The first cut, with every block on transistors and every row met at five corners on the schematic,
+was read block by block and between blocks. The loop case was rerun on the loop testbench at
+ss_cold, and the CI time comes from a clean-clone run of ``.ci/run`` under ``time``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 26 40
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - At ss_cold, code 255, the loop gain crossed 0 dB once at 27.6 MHz (112 degrees of margin)
+       but stayed between -1.1 and -0.97 dB from 50 to 100 MHz while its phase fell to -115
+       degrees: gain margin 8.2 dB, minimum of abs(1 + L) 0.49. About 1 dB more gain in that band
+       moves the crossing to 105 MHz and the margin to 59 degrees.
+     - Above the Miller zero the op-amp's gain rolled off at a pole set by Rz and the gate of M6.
+       M6 is 24/0.25 instead of 128/0.5, which raises that pole, and the drawn Cf is made smaller
+       by the plate fringe that extraction adds. The margin is judged at every 0 dB crossing.
+     - loop testbench at five corners on the extracted front end: rows phase_margin (60 degrees at
+       every crossing), loop_gain_margin (10 dB), loop_min_return (0.7) and phase_margin_clamped
+       (45 degrees); tia testbench, row tia_phase_margin of the drawn stage.
+   * - 2
+     - Each clamp replica in the bias cell is a feedback amplifier (error pair, follower and a
+       resistor back to the pair's input) driving a clamp gate, and no testbench broke its loop.
+     - benches/bias.sp injects an AC current pair across each replica's feedback resistor, with a
+       closed-loop tia on vgn and vgp, and takes the margin at every 0 dB crossing. Both loops have
+       87 to 93 degrees, set by the hold capacitors on vgn and vgp.
+     - bias testbench: each replica loop broken at its error-pair input and loaded by the clamp
+       gates, row replica_phase_margin (at least 60 degrees) at five corners.
+   * - 3
+     - At ss_cold the high replica's output vgp sat at 84 mV, with M20 at the edge of triode and xp
+       12 mV away from vcm.
+     - M19 and M20 are 8/1 instead of 1/1, which raises the replica's loop gain at ss_cold from 12
+       to 20 dB and takes the xp error to 7.0 mV. sp was not raised, because that moves the clamp
+       onset and costs rail margin.
+     - bias testbench, which prints vgp and the xp error at every corner; tia rows tia_clamp_low and
+       tia_clamp_high.
+   * - 4
+     - The balanced decision case could not fail: its level was the threshold measured to 2.5 nA,
+       which is 4 to 7 mV at the latch and resolves in 1 to 2 ns.
+     - The decision testbench bisects each static threshold to 4.9 pA in a session that starts at its
+       own code, and the balanced cases sit at the middle of the last bracket.
+     - decision testbench, row decision_balanced_rdy at five corners.
+   * - 5
+     - Each leaf schematic was a grid of devices with a label on every pin, typed out by a Python
+       writer, so it could not be read as a circuit in xschem.
+     - Each schematic is drawn with wires in the customary arrangement and edited directly, and the
+       writer is deleted.
+     - netgen: every redrawn netlist matches the one it replaces (design notes, "Redrawn
+       schematics").
+   * - 6
+     - A clean-clone run of ``.ci/run`` took 266 CPU minutes (offset 162, sweep_trim 50, decision
+       20, loop 16), which is over the 120 minutes of CI on a 2-core machine.
+     - The simulated tester halts one transient after every strobe and bisects each transition
+       (about 12 strobes where the ramps took 64), the trim scan steps from code 0, the sweep runs
+       at a 2 ns maximum step, and the loop, latch and tia testbenches were made cheaper, with no
+       corner, sample or case fewer.
+     - CPU time of a clean-clone run, design notes, "CPU time of the testbenches".

@@ -100,19 +100,20 @@ everything that failed is on the pending list, and it is not a sign-off.
 
 ## Tools
 
-ngspice 45 with d_cosim and Icarus Verilog 13, xschem, Python 3.11 with pytest, and the SKY130 PDK
-under $PDK_ROOT. Magic, Netgen, KLayout, Yosys and OpenROAD will be needed for the front-end layout
-and the sequencer's flow, which are not built yet.
+ngspice 45 with d_cosim and Icarus Verilog 13, xschem, Magic, Netgen and KLayout, Python 3.11 with
+pytest, and the SKY130 PDK under $PDK_ROOT. Yosys and OpenROAD will be needed for the sequencer's
+flow, which is not built yet.
 
 ## Layout of the repository
 
 | Folder | Content |
 |---|---|
-| xschem/ | leaf schematics (bias, tia, preamp, latch, dac_unit, trim_dac), typed out by xschem/draw |
+| xschem/ | leaf schematics (bias, tia, preamp, latch, dac_unit, trim_dac), drawn in xschem and edited directly |
 | spice/ | isar_analog and isar (hand-written), dac_array (typed out by make_dac_array.py) |
+| layout/ | one Magic Tcl script per drawn cell (preamp, latch) |
 | rtl/ | sar_logic.sv, the rdy-clocked sequencer |
-| benches/ | ngspice testbenches, the command testbenches and the sequencer testbench |
+| benches/ | ngspice testbenches, the command testbenches with the simulated tester, and the sequencer testbench |
 | isar/ | production trim and the transition measurement |
-| tests/ | pytest tests of isar/ |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and design notes |
+| tests/ | pytest tests of isar/, and the planted faults in tests/faults/ |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| doc/ | design review, design notes and the layout pictures |
