@@ -48,7 +48,6 @@ class Tester:
         self.folder.mkdir(parents=True, exist_ok=True)
         self.header = re.sub(r"(?m)^\.temp .*$", f".temp {self.temp:g}", Path(header).read_text())
         self.netlist = Path(netlist)
-        self.runs = 0
 
     @classmethod
     def from_environment(cls, label="run"):
@@ -62,7 +61,7 @@ class Tester:
     def at_temperature(self, temp, label):
         """The same corner and sample at another temperature."""
         other = copy.copy(self)
-        other.temp, other.label, other.runs = float(temp), label, 0
+        other.temp, other.label = float(temp), label
         other.header = re.sub(r"(?m)^\.temp .*$", f".temp {other.temp:g}", self.header)
         return other
 
@@ -103,7 +102,6 @@ class Tester:
         return lines
 
     def _deck(self, name, sense_pwl, trim_codes, strobes, dac_codes=None):
-        self.runs += 1
         stop = FIRST_STROBE + strobes * PERIOD
         dac_codes = dac_codes or [128] * strobes
         lines = self._circuit(name, f"pwl({sense_pwl})", [f"pwl({pwl})" for pwl in self._pin_pwls(trim_codes, 5)],
@@ -120,7 +118,6 @@ class Tester:
         return "\n".join(lines) + "\n"
 
     def session(self, name, dac_code=128, trim_code=0, sense_ua=TARGET_UA):
-        self.runs += 1
         return Session(self, f"{self.label}_{name}", dac_code, trim_code, sense_ua)
 
     def _run(self, name, deck, strobes):

@@ -1,21 +1,22 @@
 Design notes
 ============
 
-These notes record each design failure met while the first cut was built, with its cause and fix,
-and the CPU time that each testbench run takes. Figures are from the schematic. A figure in a note on
-a design failure comes from a run of a block or converter testbench, or of a reduced deck, made while
-that fix was built; most notes do not name that run further. The figures that stand now are those of
-the CI run named in the README.
+These notes record each design failure met while the converter was built and drawn, with its
+cause and fix, and the CPU time that each testbench run takes. A figure in a note on a design failure
+comes from a run of a block or converter testbench, or of a reduced deck, made while that fix was
+built, on the schematic unless the note says extracted; most notes do not name that run further. The
+figures that stand now are those of the CI run named in the README.
 
 CPU time of the testbenches
 ---------------------------
 
-Each run uses one thread. The times below are from the run of `.ci/run` on a clean clone of commit
-e6cf2d1 (2190 s on 8 cores, every core busy), taken for each run as the time from the first to the
-last file written in its run folder under build/signoff/isar/spec. With every core busy this is
-close to, and no less than, the CPU time of a single-threaded run. The sweep was also timed alone,
-by ``make typ`` on a clean clone of commit 4f89253 on an otherwise idle machine: 6.4 CPU minutes
-(379 s user, 2.6 s system).
+Each ngspice run uses one thread. The whole run of ``.ci/run`` on a clean clone of commit 068ea71,
+with an empty HOME, took 1153 s on 8 cores and 109.9 CPU minutes (108.5 user and 1.4 system, from
+``time``). A run of every testbench at the crossings shared the machine for its first ten minutes,
+so these times are somewhat high. The command testbenches print the CPU time of their own
+simulations; for the deck testbenches the table gives the time from the first to the last file
+written in each run folder under build/signoff/isar/spec, which with every core busy is close to,
+and no less than, the CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -23,47 +24,58 @@ by ``make typ`` on a clean clone of commit 4f89253 on an otherwise idle machine:
    * - Testbench
      - Runs in CI
      - Time per run
-     - Budget per run in the plan
-   * - sweep
-     - 1
-     - 6.9 min (6.4 min alone)
-     - 6 min
-   * - sweep_trim
-     - 5
-     - 10.0 to 10.3 min
-     - 8 min
+     - Total
    * - offset
      - 20
-     - 4.5 to 5.2 min at tt, 8.9 to 10.6 min elsewhere
-     - 6 min
+     - 82 to 174 CPU-s
+     - 47.2 min
+   * - sweep_trim
+     - 5
+     - 284 to 310 CPU-s
+     - 24.7 min
    * - decision
      - 5
-     - 4.6 to 4.7 min
-     - 3 min
+     - 156 to 170 CPU-s
+     - 13.4 min
+   * - sweep
+     - 1
+     - 478 s
+     - 8.0 min
    * - loop
      - 5
-     - 3.3 to 4.0 min
-     - 1 min
+     - 61 to 78 s
+     - 5.7 min
+   * - tia
+     - 5
+     - 41 to 52 s
+     - 3.7 min
    * - dnl
      - 20
-     - 12 to 20 s
-     - 1 min
-   * - noise
-     - 5
-     - 2 s
-     - 0.5 min
-   * - tia, preamp, latch, dac blocks
+     - 9 to 12 s
+     - 3.4 min
+   * - latch, dac, preamp, bias, noise
      - 5 each
-     - 28 to 35 s, under 1 s, 83 to 96 s, 5 to 6 s
-     - none
+     - 8 to 9 s, 3 to 4 s, and under 2 s
+     - 1.3 min
    * - logic
      - 1
      - under 1 s
-     - 1 min
+     - under 0.1 min
 
-The sweep, sweep_trim, offset, decision and loop testbenches are over their budgets. The converter
-transient needs trtol = 1 for correct latch decisions, which costs time, and the offset testbench runs
-a second trim at 27 C at every corner other than tt.
+The configurations of the drawn tia, preamp and latch add their DRC, LVS and extraction (seconds)
+and their block rows at five corners (53 s, 10 s and under 10 s of wall time for the three runs of
+spec). The first cut took 266 CPU minutes (offset 162, sweep_trim 50, decision 20, loop 16), and
+these levers brought it down, with no corner, sample or case fewer:
+
+- The simulated tester keeps one ngspice session in pipe mode for each corner and sample, halts it
+  100 ns after every strobe, and steers the sense current and trim code from each decision. A
+  transition takes 11 strobes by bisection (8 near an expected value) where the coarse and fine
+  ramps took 64, and each session loads the models once.
+- The trim scan steps the code from 0 to the flip and decides the code above it, instead of all 32
+  codes.
+- The sweep runs with a maximum step of 2 ns instead of 0.5 ns, which gave the same 12 codes.
+- The loop testbench finds its clamp currents from one DC sweep per code instead of bisections of
+  operating points, and the latch testbench runs with trtol = 1 and a 1 ns maximum step.
 
 Transimpedance stage and bias
 -----------------------------
@@ -237,19 +249,18 @@ Runs at the crossings
 
 The five corners leave out three crossings that the specification's ranges allow: ff at 110 C with
 1.71 V, and tt at 0 C and at 110 C. Every converter and block testbench was run there once outside
-CI, on the schematic of commit 75df67f, with
+CI, on commit 2e269a3 with the extracted tia, preamp and latch (the DAC, trim DAC and bias cell are
+schematic), with
 
-- ``signoff sim signoff/isar.toml sweep sweep_trim offset decision loop dnl noise dac --corner ff_hot
-  --at vdd=1.71 --schematic`` (offset and dnl with the sample counts of their rows, 4 and 10),
-- the same with ``--corner tt --at temp=0,110 --samples 2`` (every testbench on the nominal devices
-  and on mismatch samples 1 and 2),
-- ``signoff sim signoff/isar.toml tia preamp latch`` at the same two settings.
+- ``signoff sim -j 4 signoff/isar.toml sweep sweep_trim offset decision loop dnl noise dac tia bias
+  preamp latch --corner ff_hot --at vdd=1.71`` (offset and dnl with the sample counts of their rows,
+  4 and 10),
+- the same with ``--corner tt --at temp=0,110 --samples 2`` (the mismatch rows on samples 1 and 2,
+  the others on the nominal devices).
 
-Every row of signoff/isar.toml and of the specification that these testbenches feed was met at all
-three crossings. The figures below are the nominal runs unless a sample count is given, where
-they are the largest over the samples. At tt the offset rows had two samples, not the four of CI.
-The DAC's gain error on mismatch samples (not a row) reached 0.31 % at tt 0 C, the spread that the
-eight-unit reference leaves (design review, finding 5).
+Every row of signoff/isar.toml that these testbenches feed was met at all three crossings. The
+figures below are the nominal runs unless a sample count is given, where they are the largest over
+the samples. At tt the offset and DNL rows had two samples, not the four and ten of CI.
 
 .. list-table::
    :header-rows: 1
@@ -263,37 +274,53 @@ eight-unit reference leaves (design review, finding 5).
      - 0
      - 0
    * - sweep: supply_ua
-     - 312.3
-     - 309.6
-     - 312.7
+     - 316.4
+     - 311.4
+     - 314.4
    * - sweep_trim: code_error_lsb
      - 1
      - 0
      - 1
    * - offset: post_na, largest
-     - 2.5 (4 samples)
-     - 12.5 (2 samples)
-     - 7.5 (2 samples)
+     - 13.75 (4 samples)
+     - 3.75 (2 samples)
+     - 13.75 (2 samples)
    * - offset: pre_na, largest (reported)
-     - 187.5
-     - 72.5
-     - 62.5
+     - 76.25
+     - 88.75
+     - 73.75
+   * - offset: post27_na, largest (reported)
+     - 16.25
+     - 3.75
+     - 16.25
    * - decision: errors, balanced_multiple_rdy
      - 0, 0
      - 0, 0
      - 0, 0
    * - loop: pm_deg
-     - 84.2
-     - 101.2
-     - 94.5
+     - 85.4
+     - 100.2
+     - 94.0
    * - loop: pm_clamp_deg
-     - 49.6
-     - 66.3
-     - 60.4
+     - 48.6
+     - 65.1
+     - 58.5
+   * - loop: gm_db
+     - 20.2
+     - 16.0
+     - 17.9
+   * - loop: min_return
+     - 0.848
+     - 0.760
+     - 0.804
+   * - bias: pm_deg
+     - 86.9
+     - 89.2
+     - 87.4
    * - dnl: dnl_lsb, largest
-     - 0.109 (10 samples)
-     - 0.086 (2 samples)
-     - 0.067 (2 samples)
+     - 0.178 (10 samples)
+     - 0.084 (2 samples)
+     - 0.065 (2 samples)
    * - noise: in_rms_na
      - 17.0
      - 16.0
@@ -306,38 +333,38 @@ eight-unit reference leaves (design review, finding 5).
      - 0.28
      - 0.98
      - 0.36
-   * - tia: pm_deg
-     - 85.1
-     - 100.6
-     - 94.7
-   * - tia: pm_clamp_min_deg
-     - 47.7
-     - 65.9
-     - 59.0
+   * - tia: gbw_mhz
+     - 86.2
+     - 94.0
+     - 76.4
    * - tia: clamp_low_margin_v
-     - 0.294
+     - 0.295
      - 0.287
      - 0.221
    * - tia: clamp_high_margin_v
-     - 0.274
-     - 0.354
-     - 0.313
+     - 0.276
+     - 0.362
+     - 0.314
    * - tia: settle_ns
-     - 117.8
-     - 128.5
-     - 151.5
+     - 120.7
+     - 136.0
+     - 156.2
    * - preamp: gain
-     - 42.2
-     - 71.5
-     - 54.8
+     - 42.4
+     - 71.3
+     - 54.7
    * - preamp: cm_below_vdd_v
-     - 0.457
-     - 0.492
-     - 0.527
+     - 0.458
+     - 0.493
+     - 0.528
+   * - preamp: bw_mhz
+     - 70.0
+     - 61.2
+     - 59.3
    * - latch: delay_ns
-     - 1.64
-     - 1.55
-     - 1.62
+     - 3.22
+     - 3.15
+     - 3.21
    * - latch: double_rdy, wrong, missing
      - 0, 0, 0
      - 0, 0, 0

@@ -187,7 +187,7 @@ ss_cold, and the CI time comes from a clean-clone run of ``.ci/run`` under ``tim
      - A clean-clone run of ``.ci/run`` took 266 CPU minutes (offset 162, sweep_trim 50, decision
        20, loop 16), which is over the 120 minutes of CI on a 2-core machine.
      - The simulated tester halts one transient after every strobe and bisects each transition
-       (about 12 strobes where the ramps took 64), the trim scan steps from code 0, the sweep runs
+       (11 strobes where the ramps took 64), the trim scan steps from code 0, the sweep runs
        at a 2 ns maximum step, and the loop, latch and tia testbenches were made cheaper, with no
        corner, sample or case fewer.
      - CPU time of a clean-clone run, design notes, "CPU time of the testbenches".

@@ -44,32 +44,51 @@ rising clock edge, and the sequencer runs on the latch's own rdy.
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, because no block is drawn or
-extracted yet. The figures are those of the run of `.ci/run` on a clean clone of commit 47a21a3
-(`signoff run signoff/isar.toml`, SIGNOFF OPEN); the run on a clean clone of commit e6cf2d1 gave
-the same figures.
+The tia, preamp and latch are drawn in Magic, and every converter figure below is simulated with
+their extracted netlists (C only); the DAC array, the trim DAC and the bias cell stay schematic, as
+the specification allows, so signoff labels these rows "met on the schematic". The DNL row is the
+DAC into the extracted tia. The figures are those of the run of `.ci/run` on a clean clone of commit
+068ea71 (`signoff run signoff/isar.toml`, SIGNOFF OPEN, 28 of 32 rows met and the other four not
+built).
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Codes at 12 inputs, untrimmed, tt | within 1 LSB | 0 LSB | tt |
-| Codes at 12 inputs, trimmed, five corners | within 1 LSB | 1 LSB | ss_cold (127.99 LSB gives 128) |
-| Offset after trim, 4 samples at five corners | at most 62.5 nA | 17.5 nA | ss_hot_highrc sample 1 |
-| Offset before trim (reported) | none | 197.5 nA largest | 20 samples |
-| Offset with the 27 C trim code (reported) | none | 27.5 nA largest | 20 samples |
+| Codes at 12 inputs, trimmed, five corners | within 1 LSB | 1 LSB | ss_hot_lowrc |
+| Offset after trim, 4 samples at five corners | at most 62.5 nA | 13.75 nA | ff_hot sample 1 |
+| Offset before trim (reported) | none | 83.75 nA largest | tt sample 1, 20 samples |
+| Offset with the 27 C trim code (reported) | none | 18.75 nA largest | 20 samples |
 | Wrong decisions after a full-scale step | 0 | 0 | five corners |
-| Loop phase margin, clamps off, codes 0 and 255 | at least 60 deg | 82.8 deg | ss_hot_lowrc |
-| Loop phase margin, 1 to 30 uA in a clamp | at least 45 deg | 48.3 deg | ss_hot_lowrc |
-| DNL over 10 samples | at most 0.5 LSB | 0.14 LSB | ss_cold sample 4 |
-| Supply current over the sweep | at most 800 uA | 310 uA | tt |
+| Balanced decisions after a step with more than one rdy edge | 0 | 0 | five corners |
+| Loop phase margin at every crossing, clamps off, codes 0 and 255 | at least 60 deg | 83.4 deg | ss_hot_lowrc |
+| Loop gain margin, clamps off | at least 10 dB | 14.3 dB | ss_cold |
+| Loop minimum of abs(1 + L), clamps off | at least 0.7 | 0.709 | ss_cold |
+| Loop phase margin, 1 to 30 uA in a clamp | at least 45 deg | 46.4 deg | ss_hot_lowrc |
+| Clamp replica loop phase margin | at least 60 deg | 87.0 deg | ff_hot |
+| DNL over 10 samples | at most 0.5 LSB | 0.23 LSB | ss_cold sample 7 |
+| Supply current over the sweep | at most 800 uA | 312 uA | tt |
 | Input-referred noise to 5 MHz (.noise estimate) | at most 25 nA | 17.2 nA | ss_hot_highrc |
 | Sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus |
 | Model threshold, INL, flow slack and violations | | not built | |
 
-The block rows (preamplifier gain and common mode, latch rdy counts and delay, op-amp
-gain-bandwidth, clamp rail margins, settling, DAC gain error and trim steps) are met at all five
-corners in the same run. Every testbench was also run once outside CI at the three crossings that
-the corners leave out (ff at 110 C and 1.71 V, tt at 0 C and 110 C) on the schematic of commit
-75df67f, and every row was met there; doc/design_notes.rst gives those runs and figures.
+The block rows of the same run are met at all five corners: preamplifier gain 38.3 to 85.1 (at
+least 20) with its common mode 0.44 to 0.58 V below vdd, latch rdy counts with a clock-to-rdy delay
+of at most 4.28 ns (ss_cold, limit 5 ns), op-amp gain-bandwidth of at least 67.5 MHz, clamp rail
+margins of at least 0.160 V (ss_hot_highrc, limit 0.15 V), settling in at most 187 ns, DAC gain
+error at most 0.032 % and trim steps within 1.7 %. The drawn cells' own configurations end SIGNOFF
+PASS in the same run, with zero DRC errors, an LVS match and their locked rows on the extracted
+netlist:
+
+| Cell | Size | Wiring capacitance | Locked row | Worst |
+|---|---|---|---|---|
+| tia | 86 x 58 um | 381 fF | phase margin at least 60 deg | 83.0 deg |
+| preamp | 35 x 136 um | 69 fF | gain at least 20 | 38.3 |
+| latch | 2786 um2 | 313 fF | no wrong decision | 0 |
+
+The thinnest margins are the loop's minimum of abs(1 + L) at ss_cold and its clamped margin at
+ss_hot_lowrc. Every testbench was also run once outside CI at the three crossings that the corners
+leave out (ff at 110 C and 1.71 V, tt at 0 C and 110 C) on commit 2e269a3 with the extracted front
+end, and every row was met there; doc/design_notes.rst gives those runs and figures.
 
 Rows that are not met or not built are listed in signoff/pending, which `make test` prints.
 
@@ -79,18 +98,19 @@ A fresh machine needs two commands:
 
 | Command | What it does |
 |---|---|
-| `make typ` | Builds the netlists and the sequencer, runs the conversion sweep on transistors at tt and prints the 12 codes against the ideal ones. |
+| `make typ` | Builds the netlists, the layouts and the sequencer, runs the conversion sweep at tt and prints the 12 codes against the ideal ones. |
 | `make test` | Builds everything from source, runs the Python tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending. |
 
-Further targets are `make corners` (every corner and the mismatch runs of the converter and block
-testbenches), `make trim SEED=7` (the production trim on one mismatch sample at tt, printing the
-pre-trim offset, the chosen code and the post-trim offset), `make model` and `make datasheet`. The
-last two say that their part is not built yet and exit non-zero.
+Further targets are `make layout` (the drawn cells into build/layout/), `make corners` (every corner
+and the mismatch runs of the converter and block testbenches), `make trim SEED=7` (the production
+trim on one mismatch sample at tt, printing the pre-trim offset, the chosen code and the post-trim
+offset), `make model` and `make datasheet`. The last two say that their part is not built yet and
+exit non-zero.
 
-CI runs `.ci/run`, which installs the pinned Python packages and calls `make test`. A whole run of
-.ci/run on a clean clone of commit 47a21a3, with an empty HOME, took 32.7 minutes (1959 s) on 8
-cores, and one of commit e6cf2d1 took 36.5 minutes (2190 s). An earlier whole run, of commit
-ff02b3d, took 31.4 minutes and 244 CPU minutes.
+CI runs `.ci/run`, which checks for the tools, installs the pinned Python packages and calls
+`make test`. The run on a clean clone of commit 068ea71, with an empty HOME, took 1153 s on 8 cores
+and 109.9 CPU minutes (user plus system). The first cut's run, of commit abe4945, took 266 CPU
+minutes; doc/design_notes.rst gives the CPU time of each testbench and what made them cheaper.
 
 ## Sign-off
 
@@ -110,10 +130,10 @@ flow, which is not built yet.
 |---|---|
 | xschem/ | leaf schematics (bias, tia, preamp, latch, dac_unit, trim_dac), drawn in xschem and edited directly |
 | spice/ | isar_analog and isar (hand-written), dac_array (typed out by make_dac_array.py) |
-| layout/ | one Magic Tcl script per drawn cell (preamp, latch) |
+| layout/ | one Magic Tcl script per drawn cell (tia, preamp, latch) |
 | rtl/ | sar_logic.sv, the rdy-clocked sequencer |
 | benches/ | ngspice testbenches, the command testbenches with the simulated tester, and the sequencer testbench |
 | isar/ | production trim and the transition measurement |
 | tests/ | pytest tests of isar/, and the planted faults in tests/faults/ |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | design review, design notes and the layout pictures |
+| doc/ | design review, design notes and the layout pictures (layout_tia.png, layout_preamp.png, layout_latch.png) |
