@@ -20,7 +20,9 @@ FIRST_STROBE = 125e-9
 SETTLE_STROBES = 4
 READ_AFTER = 100e-9
 DRIVE_DELAY = 5e-9
-MAX_STEP = 2e-9
+# A 5 ns maximum step gave the same transitions, trim codes and decisions as 2 ns at tt and
+# ss_hot_highrc, for about a third less CPU at the slow corner.
+MAX_STEP = 5e-9
 SCAN_STROBES = 2
 SESSION_STROBES = 400
 WINDOW_UA = 0.64
