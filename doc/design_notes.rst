@@ -10,13 +10,14 @@ figures that stand now are those of the CI run named in the README.
 CPU time of the testbenches
 ---------------------------
 
-Each ngspice run uses one thread. The whole run of ``.ci/run`` on a clean clone of commit 068ea71,
-with an empty HOME, took 1153 s on 8 cores and 109.9 CPU minutes (108.5 user and 1.4 system, from
-``time``). A run of every testbench at the crossings shared the machine for its first ten minutes,
-so these times are somewhat high. The command testbenches print the CPU time of their own
-simulations; for the deck testbenches the table gives the time from the first to the last file
-written in each run folder under build/signoff/isar/spec, which with every core busy is close to,
-and no less than, the CPU time.
+Each ngspice run uses one thread. The whole run of ``.ci/run`` on a clean clone of commit 7b96582,
+with an empty HOME, took 900 s on 8 cores and 109.2 CPU minutes (107.7 user and 1.5 system, from
+``time``) on an otherwise idle machine. The earlier whole runs, with the tester at a 2 ns maximum
+step, took 109.9 CPU minutes (commit 068ea71, with another run sharing the machine) and 129.8 CPU
+minutes (commit 805e73b, idle), so whole-run CPU times here vary by about 20 %. The command testbenches print the CPU time of their own simulations; for the deck
+testbenches the table gives the time from the first to the last file written in each run folder
+under build/signoff/isar/spec, which with every core busy is close to, and no less than, the CPU
+time.
 
 .. list-table::
    :header-rows: 1
@@ -27,36 +28,36 @@ and no less than, the CPU time.
      - Total
    * - offset
      - 20
-     - 82 to 174 CPU-s
-     - 47.2 min
+     - 55 to 164 CPU-s
+     - 43.1 min
    * - sweep_trim
      - 5
-     - 284 to 310 CPU-s
-     - 24.7 min
+     - 256 to 300 CPU-s
+     - 22.7 min
    * - decision
      - 5
-     - 156 to 170 CPU-s
-     - 13.4 min
-   * - sweep
-     - 1
-     - 478 s
-     - 8.0 min
+     - 166 to 180 CPU-s
+     - 14.4 min
    * - loop
      - 5
-     - 61 to 78 s
-     - 5.7 min
+     - 82 to 103 s
+     - 7.6 min
+   * - sweep
+     - 1
+     - 319 s
+     - 5.3 min
    * - tia
      - 5
-     - 41 to 52 s
-     - 3.7 min
+     - 50 to 63 s
+     - 4.5 min
    * - dnl
      - 20
-     - 9 to 12 s
-     - 3.4 min
+     - 12 to 16 s
+     - 4.6 min
    * - latch, dac, preamp, bias, noise
      - 5 each
-     - 8 to 9 s, 3 to 4 s, and under 2 s
-     - 1.3 min
+     - 9 to 10 s, 4 to 5 s, and under 2 s
+     - 1.6 min
    * - logic
      - 1
      - under 1 s
@@ -73,7 +74,8 @@ these levers brought it down, with no corner, sample or case fewer:
   ramps took 64, and each session loads the models once.
 - The trim scan steps the code from 0 to the flip and decides the code above it, instead of all 32
   codes.
-- The sweep runs with a maximum step of 2 ns instead of 0.5 ns, which gave the same 12 codes.
+- The sweep runs with a maximum step of 2 ns instead of 0.5 ns, which gave the same 12 codes, and
+  the simulated tester at 5 ns, which gave the same transitions and decisions as 2 ns.
 - The loop testbench finds its clamp currents from one DC sweep per code instead of bisections of
   operating points, and the latch testbench runs with trtol = 1 and a 1 ns maximum step.
 

@@ -48,8 +48,9 @@ The tia, preamp and latch are drawn in Magic, and every converter figure below i
 their extracted netlists (C only); the DAC array, the trim DAC and the bias cell stay schematic, as
 the specification allows, so signoff labels these rows "met on the schematic". The DNL row is the
 DAC into the extracted tia. The figures are those of the run of `.ci/run` on a clean clone of commit
-068ea71 (`signoff run signoff/isar.toml`, SIGNOFF OPEN, 28 of 32 rows met and the other four not
-built).
+7b96582 (`signoff run signoff/isar.toml`, SIGNOFF OPEN, 28 of 32 rows met and the other four not
+built); the run of commit 068ea71, before the tester's maximum step went from 2 to 5 ns, gave the
+same figures.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -108,8 +109,8 @@ offset), `make model` and `make datasheet`. The last two say that their part is 
 exit non-zero.
 
 CI runs `.ci/run`, which checks for the tools, installs the pinned Python packages and calls
-`make test`. The run on a clean clone of commit 068ea71, with an empty HOME, took 1153 s on 8 cores
-and 109.9 CPU minutes (user plus system). The first cut's run, of commit abe4945, took 266 CPU
+`make test`. The run on a clean clone of commit 7b96582, with an empty HOME and the shared
+lock beside it, took 900 s on 8 cores and 109.2 CPU minutes (user plus system). The first cut's run, of commit abe4945, took 266 CPU
 minutes; doc/design_notes.rst gives the CPU time of each testbench and what made them cheaper.
 
 ## Sign-off
