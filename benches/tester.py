@@ -193,8 +193,9 @@ class Tester:
 class Session:
     """One transient of the analog core in ngspice's pipe mode, halted after every strobe.
 
-    The tester reads each decision 100 ns after its strobe and sets the sense current and the trim
-    code for the next strobe at once, as a tester that steers its source from each decision would.
+    The tester reads each decision 100 ns after its strobe and sets the sense current, the trim code
+    and the DAC code for the next strobe at once, as a tester that steers its source from each
+    decision would.
     Every measurement of the session therefore sees one mismatch sample and one continuous history.
     """
 

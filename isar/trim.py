@@ -109,7 +109,7 @@ def scan_flip(decide):
         seen[code] = decisions[0]
         return seen[code]
 
-    # step up while the target input is still above the transition
+    # step from code 0 towards the flip
     code = 0
     if at(code) == 0:
         while code < CODE_MAX and at(code + 1) == 0:
