@@ -120,6 +120,11 @@ foreach code 0 255
         let gain_margin = -magnitude[n-1]
       end
       let return_min = vecmin(mag(1 + loopgain))
+      if $code = 0
+        wrdata loop_code0.data magnitude phase
+      else
+        wrdata loop_code255.data magnitude phase
+      end
       echo "code $code, clamps off: gain margin $&gain_margin dB, minimum of |1 + L| $&return_min"
       let worst_open = min(worst_open, margin)
       let worst_gain_margin = min(worst_gain_margin, gain_margin)

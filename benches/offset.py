@@ -46,7 +46,7 @@ def main():
     sessions = []
     try:
         tester = standalone(args.corner, args.seed) if args.trim_only else Tester.from_environment()
-        session = tester.session("offset")
+        session = tester.test_mode_session("offset")
         sessions.append(session)
         session.settle()
 
@@ -69,7 +69,7 @@ def main():
             code27, post27 = chosen.code, post
         else:
             print("offset: trim at 27 C", flush=True)
-            session27 = tester.at_temperature(TRIM_TEMP, "trim27").session("offset")
+            session27 = tester.at_temperature(TRIM_TEMP, "trim27").test_mode_session("offset")
             sessions.append(session27)
             session27.settle()
             code27 = trim(session27, "tester27.log").code

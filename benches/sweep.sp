@@ -29,21 +29,26 @@ vrst rstsrc 0 pwl(0 0 500n 0 501n {vdd})
 rrst rstsrc rst_n 1k
 
 * trim pins from a two's complement code, 0 unless the run sets the variable trim_code
+* trim_we stays high, so the trim register takes the pins at every rdy edge from reset on.
 .param trim_code = 0
 .param trim_bits = {trim_code + 32 - 32 * floor((trim_code + 32) / 32)}
-vt4 t4src 0 {vdd * (floor(trim_bits / 16) - 2 * floor(trim_bits / 32))}
-vt3 t3src 0 {vdd * (floor(trim_bits / 8) - 2 * floor(trim_bits / 16))}
-vt2 t2src 0 {vdd * (floor(trim_bits / 4) - 2 * floor(trim_bits / 8))}
-vt1 t1src 0 {vdd * (floor(trim_bits / 2) - 2 * floor(trim_bits / 4))}
-vt0 t0src 0 {vdd * (trim_bits - 2 * floor(trim_bits / 2))}
-rt4 t4src t4 1k
-rt3 t3src t3 1k
-rt2 t2src t2 1k
-rt1 t1src t1 1k
-rt0 t0src t0 1k
+vtrim4 trim4src 0 {vdd * (floor(trim_bits / 16) - 2 * floor(trim_bits / 32))}
+vtrim3 trim3src 0 {vdd * (floor(trim_bits / 8) - 2 * floor(trim_bits / 16))}
+vtrim2 trim2src 0 {vdd * (floor(trim_bits / 4) - 2 * floor(trim_bits / 8))}
+vtrim1 trim1src 0 {vdd * (floor(trim_bits / 2) - 2 * floor(trim_bits / 4))}
+vtrim0 trim0src 0 {vdd * (trim_bits - 2 * floor(trim_bits / 2))}
+rtrim4 trim4src trim4 1k
+rtrim3 trim3src trim3 1k
+rtrim2 trim2src trim2 1k
+rtrim1 trim1src trim1 1k
+rtrim0 trim0src trim0 1k
+vtrim_we trim_wesrc 0 {vdd}
+rtrim_we trim_wesrc trim_we 1k
+vtest testsrc 0 0
+rtest testsrc test 1k
 
-xdut vdd vss iin iref ibias vcm clk rst_n t4 t3 t2 t1 t0
-+ code7 code6 code5 code4 code3 code2 code1 code0 eoc isar
+xdut vdd vss iin iref ibias vcm clk rst_n trim4 trim3 trim2 trim1 trim0 trim_we test
++ decision code7 code6 code5 code4 code3 code2 code1 code0 eoc isar
 
 .control
 if $?trim_code

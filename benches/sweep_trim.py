@@ -15,16 +15,8 @@ from isar.trim import TrimLogError
 
 def sweep_deck(tester):
     """The conversion sweep deck under this corner's header and netlist, as a deck testbench gets them."""
-    folder = tester.folder
-    logic = folder / "sar_logic.vvp"
-    logic.unlink(missing_ok=True)
-    logic.symlink_to(ROOT / "build" / "rtl" / "sar_logic.vvp")
-    # ngspice lowers the case of sim_args, so the logic is reached through a link in the run folder
-    top = (ROOT / "spice" / "isar.spice").read_text().replace("$ROOT/build/rtl/sar_logic.vvp", "./sar_logic.vvp")
-    top = top.replace(".include isar_analog.spice", f".include {ROOT}/spice/isar_analog.spice")
-    (folder / "isar.spice").write_text(top)
-
-    title, *body = (ROOT / "benches" / "sweep.sp").read_text().replace("$ROOT/spice/isar.spice", str(folder / "isar.spice")).splitlines()
+    title, *body = (ROOT / "benches" / "sweep.sp").read_text().splitlines()
+    body = [tester.macro_include() if line.startswith(".include $ROOT/spice/isar.spice") else line for line in body]
     head = [title, tester.header, f".include {tester.netlist}", f".include {os.environ.get('PDK_ROOT', '/opt/pdk')}/{KIT_CELLS}"]
     return "\n".join(head + body) + "\n"
 
@@ -34,7 +26,7 @@ def main():
     try:
         tester = Tester.from_environment(label="sweep_trim")
         print("sweep_trim: production trim", flush=True)
-        session = tester.session("trim")
+        session = tester.test_mode_session("trim")
         session.settle()
         chosen = trim(session, "tester.log")
         session.close()

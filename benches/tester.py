@@ -25,6 +25,7 @@ DRIVE_DELAY = 5e-9
 MAX_STEP = 5e-9
 SCAN_STROBES = 2
 SESSION_STROBES = 400
+RESET_RELEASE = 60e-9
 WINDOW_UA = 0.64
 NEAR_UA = 0.08
 RESOLUTION_UA = 0.003
@@ -103,6 +104,57 @@ class Tester:
         ]
         return lines
 
+    def macro_include(self):
+        """Include line of the macro, copied into the run folder with its compiled logic."""
+        logic = self.folder / "sar_logic.vvp"
+        logic.unlink(missing_ok=True)
+        logic.symlink_to(ROOT / "build" / "rtl" / "sar_logic.vvp")
+        # ngspice lowers the case of sim_args, so the logic is reached through a link in the run folder
+        top = (ROOT / "spice" / "isar.spice").read_text().replace("$ROOT/build/rtl/sar_logic.vvp", "./sar_logic.vvp")
+        top = top.replace(".include isar_analog.spice", f".include {ROOT}/spice/isar_analog.spice")
+        (self.folder / "isar.spice").write_text(top)
+        return f".include {self.folder / 'isar.spice'}"
+
+    def _macro_circuit(self, name, sense, trim_code, writing=False):
+        """The macro in test mode, with its reset released before the first strobe."""
+        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+        lines = [
+            f"isar macro {name}",
+            self.header,
+            f".include {self.netlist}",
+            f".include {pdk}/{KIT_CELLS}",
+            self.macro_include(),
+            f"vdd vdd 0 {self.vdd}",
+            "vss vss 0 0",
+            "vcmsrc vcmsrc 0 0.9",
+            "rcm vcmsrc vcm 1k",
+            "iref vdd iref 2u",
+            "ibias vdd ibias 10u",
+            "vreturn return 0 0.9",
+            f"isense return iin {sense}",
+            "rsource iin return 1meg",
+            "csource iin return 2p",
+            f"vclk clksrc 0 pulse(0 {self.vdd} {FIRST_STROBE - 0.5e-9:.4g} 1n 1n 124n 250n)",
+            "rclk clksrc clk 50",
+            f"vrst rstsrc 0 pwl(0 0 {RESET_RELEASE:g} 0 {RESET_RELEASE + 1e-9:g} {self.vdd})",
+            "rrst rstsrc rst_n 1k",
+            f"vtest testsrc 0 {self.vdd}",
+            "rtest testsrc test 1k",
+            f"vtrim_we trim_wesrc 0 {self.vdd if writing else 0:g}",
+            "rtrim_we trim_wesrc trim_we 1k",
+        ]
+        for bit in range(5):
+            lines += [f"vtrim{bit} trim{bit}src 0 {((trim_code % 32) >> bit & 1) * self.vdd:g}",
+                      f"rtrim{bit} trim{bit}src trim{bit} 1k"]
+        lines += [
+            "xdut vdd vss iin iref ibias vcm clk rst_n trim4 trim3 trim2 trim1 trim0 trim_we test",
+            "+ decision code7 code6 code5 code4 code3 code2 code1 code0 eoc isar",
+            "* The default truncation tolerance lets the latch regenerate within one coarse step and",
+            "* decide at random, so it is tightened as the XSPICE devices of the converter deck do.",
+            ".options trtol=1",
+        ]
+        return lines
+
     def _deck(self, name, sense_pwl, trim_codes, strobes, dac_codes=None):
         stop = FIRST_STROBE + strobes * PERIOD
         dac_codes = dac_codes or [128] * strobes
@@ -111,16 +163,21 @@ class Tester:
         lines += [
             ".control",
             "set num_threads=1",
-            "save v(cmp) v(rdy)",
+            "save v(cmp) v(rdy) v(xcore.tia_out) v(clk)",
             f"tran 1n {stop:.6g} 0 {MAX_STEP:g}",
-            f"wrdata {name}.data v(cmp) v(rdy)",
+            f"wrdata {name}.data v(cmp) v(rdy) v(xcore.tia_out) v(clk)",
             ".endc",
             ".end",
         ]
         return "\n".join(lines) + "\n"
 
     def session(self, name, dac_code=128, trim_code=0, sense_ua=TARGET_UA):
+        """A session on the analog core, its DAC and trim pins driven from the bench."""
         return Session(self, f"{self.label}_{name}", dac_code, trim_code, sense_ua)
+
+    def test_mode_session(self, name, trim_code=0, sense_ua=TARGET_UA):
+        """A session on the macro in test mode, trim written with trim_we and read on decision."""
+        return TestModeSession(self, f"{self.label}_{name}", 128, trim_code, sense_ua)
 
     def _run(self, name, deck, strobes):
         (self.folder / f"{name}.sp").write_text(deck)
@@ -129,9 +186,8 @@ class Tester:
         (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
         if result.returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted|timestep too small", result.stdout + result.stderr):
             raise SimulationError(f"ngspice failed in {self.folder / name}.log")
-        decisions = self._decisions(self.folder / f"{name}.data", strobes)
-        (self.folder / f"{name}.data").unlink()
-        return decisions
+        # The waveform stays in the run folder for the datasheet's plot.
+        return self._decisions(self.folder / f"{name}.data", strobes)
 
     def _decisions(self, path, strobes):
         rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
@@ -199,13 +255,12 @@ class Session:
     Every measurement of the session therefore sees one mismatch sample and one continuous history.
     """
 
+    decision_node = "v(cmp)"
+
     def __init__(self, tester, name, dac_code, trim_code, sense_ua):
         self.tester, self.name, self.strobes = tester, name, 0
         self.dac_code, self.trim_code, self.sense_ua = dac_code, trim_code, sense_ua
-        vdd = tester.vdd
-        dac_pins = [f"dc {(dac_code >> bit & 1) * vdd:g}" for bit in range(8)]
-        trim_pins = [f"dc {((trim_code % 32) >> bit & 1) * vdd:g}" for bit in range(5)]
-        lines = tester._circuit(name, f"dc {sense_ua:.6f}u", trim_pins, dac_pins) + [".end"]
+        lines = self._lines() + [".end"]
         self.folder = tester.folder
         (self.folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
         self.log = open(self.folder / f"{name}.log", "w")
@@ -215,7 +270,19 @@ class Session:
         self.pending = b""
         self.marks = 0
         self._command("set num_threads=1")
-        self._command("save v(cmp) v(rdy)")
+        self._command(f"save {self.decision_node}")
+
+    def _lines(self):
+        vdd = self.tester.vdd
+        dac_pins = [f"dc {(self.dac_code >> bit & 1) * vdd:g}" for bit in range(8)]
+        trim_pins = [f"dc {((self.trim_code % 32) >> bit & 1) * vdd:g}" for bit in range(5)]
+        return self.tester._circuit(self.name, f"dc {self.sense_ua:.6f}u", trim_pins, dac_pins)
+
+    def _set_trim(self, code):
+        self._alter("vt", [(code % 32) >> bit & 1 for bit in range(5)])
+
+    def _after_strobe(self):
+        pass
 
     @staticmethod
     def _read_time(strobe):
@@ -262,7 +329,7 @@ class Session:
             self._command(f"alter isense dc = {sense_ua:.9f}u")
             self.sense_ua = sense_ua
         if trim_code is not None and trim_code != self.trim_code:
-            self._alter("vt", [(trim_code % 32) >> bit & 1 for bit in range(5)])
+            self._set_trim(trim_code)
             self.trim_code = trim_code
         if self.strobes >= SESSION_STROBES:
             raise SimulationError(f"{self.name} needs more than {SESSION_STROBES} strobes")
@@ -272,10 +339,11 @@ class Session:
         else:
             self._command(f"tran 1n {FIRST_STROBE + SESSION_STROBES * PERIOD:.6g} 0 {MAX_STEP:g}")
         self.strobes += 1
-        output = self._command("print v(cmp)[length(time)-1] time[length(time)-1]")
-        values = dict(re.findall(r"(?m)^(v\(cmp\)|time)\S* = (\S+)", output))
+        self._after_strobe()
+        output = self._command(f"print {self.decision_node}[length(time)-1] time[length(time)-1]")
+        values = dict(re.findall(r"(?m)^(v\(\w+\)|time)\S* = (\S+)", output))
         try:
-            level, time = float(values["v(cmp)"]), float(values["time"])
+            level, time = float(values[self.decision_node]), float(values["time"])
         except (KeyError, ValueError):
             raise SimulationError(f"{self.name}: cannot read the decision of strobe {self.strobes}") from None
         if abs(time - self._read_time(self.strobes - 1)) > 1e-12:
@@ -328,3 +396,30 @@ class Session:
         if not self.log.closed:
             self.log.write(self.pending.decode(errors="replace"))
             self.log.close()
+
+
+class TestModeSession(Session):
+    """A session on the macro with test high, so the DAC holds 1000 0000 and decision shows each decision.
+
+    A new trim code is put on the trim pins with trim_we high and loaded at the next rdy edge, and
+    trim_we goes low again after that strobe, as a tester writes the trim register.
+    """
+
+    decision_node = "v(decision)"
+
+    def _lines(self):
+        # A first code other than 0 is written at the first rdy edge after reset, the third strobe.
+        self.write_until = 3 if self.trim_code % 32 else 0
+        return self.tester._macro_circuit(self.name, f"dc {self.sense_ua:.6f}u", self.trim_code,
+                                          writing=bool(self.write_until))
+
+    def _set_trim(self, code):
+        self._alter("vtrim", [(code % 32) >> bit & 1 for bit in range(5)])
+        if not self.write_until:
+            self._command(f"alter vtrim_we dc = {self.tester.vdd:g}")
+        self.write_until = self.strobes + 1
+
+    def _after_strobe(self):
+        if self.write_until and self.strobes >= self.write_until:
+            self._command("alter vtrim_we dc = 0")
+            self.write_until = 0

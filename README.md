@@ -39,8 +39,11 @@ rising clock edge, and the sequencer runs on the latch's own rdy.
 | clk | in | 4 MHz, the latch decides on the rising edge |
 | rst_n | in | asynchronous reset, active low, released on the second rdy edge |
 | trim[4:0] | in | signed trim code, two's complement, +31.25 nA into the summing node per step |
+| trim_we | in | while high, the trim register takes trim[4:0] at every rdy edge; it holds while low and resets to 0 |
+| test | in | forced mid-scale mode: while high the DAC holds code 1000 0000 and every decision is shown on decision |
+| decision | out | the latest comparator decision, registered on rdy |
 | code[7:0] | out | result, code = floor(Iin / 250 nA), limited to 255 |
-| eoc | out | high for one cycle after every conversion |
+| eoc | out | high for one cycle after every conversion; in test mode high from each mid-scale decision's rdy edge until rdy falls |
 
 ## Results
 
