@@ -9,7 +9,7 @@ LOGIC := build/rtl/sar_logic.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEED ?= 7
 
-.PHONY: all netlists logic layout generated typ corners trim model datasheet test pending clean
+.PHONY: all netlists logic layout generated typ corners trim model flow flow_picture datasheet test pending clean
 
 all: netlists logic layout
 
@@ -54,16 +54,31 @@ typ: all
 	@grep -h "^conversion\|code_error_lsb\|supply_ua" build/signoff/isar.sim.sweep/spec/sweep/tt/run.log
 
 corners: all
-	signoff sim signoff/isar.toml sweep_trim decision loop dnl offset noise tia bias preamp latch dac
+	signoff sim signoff/isar.toml sweep_trim decision loop dnl offset noise model tia bias preamp latch dac
 
 trim: all
 	python3 benches/offset.py --trim-only --corner tt --seed $(SEED)
 
-model:
-	@echo "make model: the error and noise model is not built yet (listed in signoff/pending)"; exit 1
+# error and noise model at tt, with its plots for the datasheet
+model: all
+	python3 benches/model.py --corner tt --seed $(SEED) --plots doc
 
-datasheet:
-	@echo "make datasheet: the datasheet is not built yet (listed in signoff/pending)"; exit 1
+# run the sequencer's OpenROAD flow on sky130hd
+flow:
+	bash flow/run.sh
+
+# draw the routed sequencer from the final GDS
+flow_picture:
+	$${PYTHON_EXE:-python3} flow/layout_png.py
+
+# datasheet from the sign-off run in build/, running sign-off and the model where they are missing
+RUN ?=
+datasheet: all
+	@for config in isar tia preamp latch; do \
+	    test -f build/signoff/$$config/spec/values.csv || signoff run signoff/$$config.toml || exit 1; \
+	done
+	@test -f doc/model_linearity.png || $(MAKE) --no-print-directory model
+	python3 doc/make_datasheet.py --build build $(if $(RUN),--run "$(RUN)")
 
 test: generated all
 	python3 -m pytest -v tests
