@@ -134,10 +134,8 @@ def test_parameters_round_trip_and_unknown_name():
         ideal(bit_ua=(0.25,) * 7)
 
 
-PRINTED = """ngspice 2069 -> print v(iin)-v(vcm) v(xcore.pre_p)-v(xcore.pre_n)
-v(iin)-v(vcm) = -5.70932e-04
-v(xcore.pre_p)-v(xcore.pre_n) = 1.267601e-01
-"""
+# print output of ngspice's pipe mode, as the model bench reads it
+PRINTED = (ROOT / "tests" / "cases" / "model_print.log").read_text()
 NAMES = ["v(iin)-v(vcm)", "v(xcore.pre_p)-v(xcore.pre_n)"]
 
 

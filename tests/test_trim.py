@@ -1,19 +1,17 @@
 """Tests of the production trim."""
 
+from pathlib import Path
+
 import pytest
 
 from isar.trim import TARGET_UA, Candidate, TrimLogError, parse_log, pick, production_trim, scan_flip
 
-KNOWN = """# mid-scale transitions
-code transition_ua
--3 31.940
--2 32.012
-"""
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def test_known_answer():
     print("trim: known answer")
-    chosen = pick(parse_log(KNOWN))
+    chosen = pick(parse_log((CASES / "trim_known.log").read_text()))
     assert chosen.code == -2
     assert chosen.error_na == pytest.approx(12.0)
 
@@ -38,19 +36,19 @@ def test_equal_distance_takes_smaller_code():
     assert pick([Candidate(1, 32.010), Candidate(0, 31.990)]).code == 0
 
 
-@pytest.mark.parametrize("text, where", [
-    ("code transition_ua\n-3 31.940\n-2 3x.012\n", "line 3"),
-    ("code transition_ua\n-3 31.940 extra\n", "line 2"),
-    ("code current\n-3 31.940\n", "line 1"),
-    ("code transition_ua\n16 32.0\n", "line 2"),
-    ("code transition_ua\n1 32.0\n1 32.1\n", "line 3"),
-    ("code transition_ua\n", "no measurements"),
-    ("", "empty"),
+@pytest.mark.parametrize("case, where", [
+    ("trim_garbled_number", "line 3"),
+    ("trim_extra_word", "line 2"),
+    ("trim_wrong_header", "line 1"),
+    ("trim_code_out_of_range", "line 2"),
+    ("trim_code_twice", "line 3"),
+    ("trim_header_only", "no measurements"),
+    ("trim_empty", "empty"),
 ])
-def test_garbled_log_fails(text, where):
-    print(f"trim: garbled log ({where})")
+def test_garbled_log_fails(case, where):
+    print(f"trim: garbled log {case} ({where})")
     with pytest.raises(TrimLogError, match=where):
-        parse_log(text)
+        parse_log((CASES / f"{case}.log").read_text())
 
 
 def linear_tester(untrimmed_ua, step_ua=0.03125):
