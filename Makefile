@@ -90,7 +90,7 @@ test: generated all
 
 pending:
 	@echo "== signoff/pending (open items)"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "(none)"; fi
 
 clean:
 	rm -rf build

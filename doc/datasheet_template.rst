@@ -470,7 +470,9 @@ for the system to write after every reset. The procedure is the one of the proje
 
 #. Release rst_n with clk running, and wait for two rdy edges.
 #. Set test high. From the next rdy edge on, the DAC holds 1000 0000 and decision shows every
-   decision. Force the input at the mid-scale target of 32.000 uA.
+   decision. Force the input at the mid-scale target of 32.000 uA, and wait 10 us (40 rdy edges)
+   before the first read, for the reason given under Known limits. The simulated tester of the
+   testbenches waits only 4 rdy edges.
 #. Write trim code 0: put it on trim[4:0] and hold trim_we high for one rdy edge. The trim DAC takes
    the code at that edge.
 #. Read decision after the next rdy edge, which registers the first comparison made with the new
@@ -632,3 +634,23 @@ The trim is made at one temperature. A code found at 27 C leaves up to {offset_t
 
 The DAC array, the trim DAC and the bias cell are characterized on their schematics, and only the
 front end is extracted.
+
+The DAC's bias line settles slowly after a large change of the DAC code: in a run by hand at tt on
+one mismatch sample (seed 7, schematic cells, outside CI), the threshold at code 128 still moved by
+about 0.7 nA per rdy edge 2.5 us after the DAC went from code 0 to 128, with a time constant of about
+3 us. The simulated macro leaves reset with the DAC at code 0, so its first measurement in test mode,
+the offset before trim, read 7.5 nA below the threshold of a run that starts with the DAC at code
+128. The trim itself is made later in the same session, and the offset after trim is measured at the
+end of it. A tester should therefore wait 10 us in test mode before the first read, which the
+testbenches do not simulate.
+
+A comparison that resolves just before clk falls can give rdy a short pulse. The sequencer's timing
+is checked by static timing analysis at the 4 MHz period, which does not bound the width of a rdy
+pulse. The latch testbench checks that no strobe near balance gives more than one rdy edge, and the
+converter testbenches found no wrong code, but no testbench measures the shortest rdy pulse against
+the minimum pulse width of the sequencer's flip-flops.
+
+The routed logic was not compared against its netlist (LVS), because the stock flow's LVS step does
+not run in this installation. Its violation count is the sum of the detailed router's DRC count, the
+antenna violations, the KLayout DRC of the final layout and the electrical and setup problems of the
+slow and fast timing corners.
