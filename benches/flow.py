@@ -11,7 +11,9 @@ ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "flow"
 REPORTS = WORK / "reports" / "sky130hd" / "sar_logic" / "base"
 LOGS = WORK / "logs" / "sky130hd" / "sar_logic" / "base"
-CORNERS = ["slow", "fast"]
+# The kit's slow Liberty files stop at 100 C and at -40 C, and at 1.60 V the cold one is the slower,
+# so both are timed.
+CORNERS = ["slow", "slow_cold", "fast"]
 SUPPLY_V = 1.8
 
 

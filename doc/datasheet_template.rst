@@ -18,7 +18,7 @@ the summing node to cancel the offset that you measure in production.
 
                       source: Iin || 1 MOhm || 2 pF
                                    |
-    trim[4:0] --> trim DAC ------> + sum (held at vcm) <--+-- Rf 40k, Cf 0.8p --+
+    trim_q[4:0] > trim DAC ------> + sum (held at vcm) <--+-- Rf 40k, Cf 0.8p --+
                   +-500 nA         |                      +-- clamps vgn, vgp --+
                                    |                                            |
     8-bit DAC <--------------------+---> (-) tia  (+) <-- vcm                   |
@@ -29,6 +29,8 @@ the summing node to cancel the offset that you measure in production.
     dac[7:0]                     StrongARM + SR + rdy filter <-- clk
          |                                    | cmp, rdy
          +---------- sar_logic (rdy-clocked) <+ ---> code[7:0], eoc, decision
+                     ^    trim register, test mode
+                     +--- rst_n, test, trim_we, trim[4:0]
 
 The trim code reaches the trim DAC through a register in sar_logic, which you write with trim_we.
 
@@ -417,13 +419,13 @@ the range over the corners (worst values {dac_gain_error_worst} and {preamp_comm
      - {logic_reset_where}
      - {logic_reset_source}
      - {logic_reset_status}
-   * - Setup slack of the routed logic, slow and fast corners, 5 % derate
+   * - Setup slack of the routed logic, slow hot, slow cold and fast corners, 5 % derate
      - {flow_setup_slack_limit}
      - {flow_setup_slack_worst}
      - {flow_setup_slack_where}
      - {flow_setup_slack_source}
      - {flow_setup_slack_status}
-   * - Hold slack of the routed logic, slow and fast corners, 5 % derate
+   * - Hold slack of the routed logic, slow hot, slow cold and fast corners, 5 % derate
      - {flow_hold_slack_limit}
      - {flow_hold_slack_worst}
      - {flow_hold_slack_where}
@@ -533,7 +535,9 @@ reference, the comparator offset of the op-amp, preamplifier and latch referred 
 comparator noise and the trim DAC. The model testbench measures every parameter with its own block
 runs at the same corner and mismatch sample, and compares the comparator threshold that the model
 predicts with the threshold of the transistors. Over {model_runs} runs the worst disagreement is
-{model_threshold_worst} at {model_threshold_where}, against 20 nA.
+{model_threshold_worst} at {model_threshold_where}, against 20 nA. The transistor threshold is bisected
+in a window of 40 nA centred on the prediction down to a bracket of 0.156 nA, so 0.078 nA, half that
+bracket, is the least disagreement that the testbench can report.
 
 Over many drawn instances the model gives the code-density INL and DNL and the trim yield, which is
 the share of instances whose offset after the production trim is at most 62.5 nA. The worst INL is
@@ -544,7 +548,9 @@ the model's noise between {model_noise_least} and {model_noise_greatest} nA rms.
 .. figure:: {model_plot}
 
    INL and DNL against code from the model's code density, made by ``make model``, which runs the
-   model testbench alone at tt on the schematic netlists.
+   model testbench alone at tt on the schematic netlists. It starts ngspice without signoff's
+   ``set ngbehavior=hsa``, which changes the mismatch draw, so its sample is none of the samples of
+   the signoff runs in the table.
 
 Layout
 ------
@@ -605,9 +611,10 @@ Logic
 -----
 
 sar_logic is written in SystemVerilog. In Icarus its self-checking testbench counts
-{logic_bench_worst} failed checks, and the reset test finds {logic_reset_worst} unknown outputs. It is placed and routed with the PDK's stock OpenROAD flow on sky130_fd_sc_hd. The routed
-block covers {logic_area_um2} um2, has a worst setup slack of {flow_setup_slack_worst} and a worst
-hold slack of {flow_hold_slack_worst} over the slow and fast corners with a 5 % derate, has
+{logic_bench_worst} failed checks, and the reset test finds {logic_reset_worst} unknown outputs. It is placed and routed with the PDK's stock OpenROAD flow on sky130_fd_sc_hd. Its
+standard cells cover {logic_area_um2} um2, has a worst setup slack of {flow_setup_slack_worst} and a worst
+hold slack of {flow_hold_slack_worst} over the slow corners (ss at 100 C and at -40 C, 1.60 V) and
+the fast corner (ff at -40 C, 1.95 V) with a 5 % derate, has
 {flow_violations_worst} violations and draws {logic_power_uw} uW.
 
 .. figure:: {logic_layout_plot}
@@ -653,4 +660,4 @@ the minimum pulse width of the sequencer's flip-flops.
 The routed logic was not compared against its netlist (LVS), because the stock flow's LVS step does
 not run in this installation. Its violation count is the sum of the detailed router's DRC count, the
 antenna violations, the KLayout DRC of the final layout and the electrical and setup problems of the
-slow and fast timing corners.
+three timing corners.

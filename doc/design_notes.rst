@@ -10,14 +10,16 @@ figures that stand now are those of the CI run named in the README.
 CPU time of the testbenches
 ---------------------------
 
-Each ngspice run uses one thread. The whole run of ``.ci/run`` on a clean clone of commit 7b96582,
-with an empty HOME, took 900 s on 8 cores and 109.2 CPU minutes (107.7 user and 1.5 system, from
-``time``) on an otherwise idle machine. The earlier whole runs, with the tester at a 2 ns maximum
-step, took 109.9 CPU minutes (commit 068ea71, with another run sharing the machine) and 129.8 CPU
-minutes (commit 805e73b, idle), so whole-run CPU times here vary by about 20 %. The command testbenches print the CPU time of their own simulations; for the deck
-testbenches the table gives the time from the first to the last file written in each run folder
-under build/signoff/isar/spec, which with every core busy is close to, and no less than, the CPU
-time.
+Each ngspice run uses one thread. The whole run of ``.ci/run`` on a clean clone of commit 61db99d,
+with an empty HOME, took 1343 s on 8 cores and 144.0 CPU minutes (141.9 user and 2.1 system, from
+``time``) on an otherwise idle machine. The run of commit 7b96582, before the model, the flow, the
+trim through the macro's pins and the two planted faults of that work, took 109.2 CPU minutes; the
+earlier whole runs, with the tester at a 2 ns maximum step, took 109.9 CPU minutes (commit 068ea71,
+with another run sharing the machine) and 129.8 CPU minutes (commit 805e73b, idle), so whole-run CPU
+times here vary by about 20 %. The command testbenches except flow print the CPU time of their own
+simulations, and the table gives those figures of the run of commit 61db99d; for the deck testbenches
+and flow it gives the time from the first to the last file written in each run folder under
+build/signoff/isar/spec, which with every core busy is close to, and no less than, the CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -28,40 +30,53 @@ time.
      - Total
    * - offset
      - 20
-     - 55 to 164 CPU-s
-     - 43.1 min
+     - 76 to 199 CPU-s
+     - 50.2 min
    * - sweep_trim
      - 5
-     - 256 to 300 CPU-s
-     - 22.7 min
+     - 289 to 352 CPU-s
+     - 26.9 min
    * - decision
      - 5
-     - 166 to 180 CPU-s
-     - 14.4 min
+     - 132 to 180 CPU-s
+     - 12.9 min
+   * - model
+     - 10
+     - 63 to 78 CPU-s
+     - 12.0 min
    * - loop
      - 5
-     - 82 to 103 s
-     - 7.6 min
+     - 90 to 117 s
+     - 8.2 min
    * - sweep
      - 1
-     - 319 s
-     - 5.3 min
+     - 377 s
+     - 6.3 min
    * - tia
      - 5
-     - 50 to 63 s
-     - 4.5 min
+     - 58 to 72 s
+     - 5.3 min
    * - dnl
      - 20
-     - 12 to 16 s
-     - 4.6 min
+     - 12 to 17 s
+     - 4.8 min
+   * - flow
+     - 1
+     - 169 s
+     - 2.8 min
    * - latch, dac, preamp, bias, noise
      - 5 each
-     - 9 to 10 s, 4 to 5 s, and under 2 s
-     - 1.6 min
+     - 10 to 13 s, 5 to 6 s, and under 3 s
+     - 1.5 min
    * - logic
      - 1
      - under 1 s
      - under 0.1 min
+
+The three planted faults took 167 s of wall time in the same run (signoff's faults check). The
+offset and sweep_trim testbenches grew from 43.1 and 22.7 minutes in the run of commit 7b96582; they
+now trim through the macro's pins with the sequencer co-simulated in Icarus, and that change was not
+timed apart from the others.
 
 The configurations of the drawn tia, preamp and latch add their DRC, LVS and extraction (seconds)
 and their block rows at five corners (53 s, 10 s and under 10 s of wall time for the three runs of
@@ -165,6 +180,14 @@ Finger count changes the current
    13 % trim step error. Every trim source is a repeated single-finger device, and the step error is
    now at most 1.7 %.
 
+Planted fault in the unit sink
+   The planted fault dac_unit_short_length draws the unit sink with L = 1.9 um instead of 19 um, a
+   slipped decimal point, so by the area rule of mismatch each unit's threshold spreads about three
+   times as much. The model bench
+   would see it in its bit currents and unit sigma, but the dnl testbench is the shortest that
+   catches it: in the run of commit 61db99d it gave 1.06 LSB at ss_cold sample 7, with 4 of its 20
+   runs above 0.5 LSB.
+
 Unit drains too low
    With a cascode of L = 1.2 um the unit drains sat at 0.20 V at ss_hot_lowrc and the gain error rose
    to 0.09 %. A cascode of L = 2.5 um and a longer bias resistor put them at 0.27 to 0.35 V.
@@ -185,8 +208,9 @@ Drawn latch offset of 15 mV
    layout/latch.tcl must be followed by ``signoff run signoff/latch.toml``.
 
 Extracted latch delay
-   The extracted latch takes 4.31 ns from the clk pin to rdy at ss_cold (2.12 ns on the schematic),
-   against the 5 ns of row latch_delay. The clock buffer adds 0.2 ns of it.
+   The extracted latch took 4.31 ns from the clk pin to rdy at ss_cold (2.12 ns on the schematic)
+   when it was first drawn, against the 5 ns of row latch_delay; the run of commit 61db99d gives
+   4.28 ns. The clock buffer adds 0.2 ns of it.
 
 High-resistance poly at W = 1 um
    The schematic's res_high_po devices in the tia are 1 um wide, which is none of the kit's drawn
@@ -196,8 +220,8 @@ High-resistance poly at W = 1 um
    extracted length matches the schematic within 0.04 %.
 
 Wiring capacitance of the drawn tia
-   Magic counts each MIM capacitor's plate fringe as wiring, so the extracted tia carries 399 fF of
-   wiring capacitance, 134 fF of it on sum and 36 fF across Cf (4.5 % more Cf). The loop rows are
+   Magic counts each MIM capacitor's plate fringe as wiring, so the extracted tia carried 399 fF of
+   wiring capacitance when this was found (381 fF in the run of commit 61db99d), 134 fF of it on sum and 36 fF across Cf (4.5 % more Cf). The loop rows are
    judged with it.
 
 Converter testbenches
@@ -233,6 +257,101 @@ Loop gain reference phase
    The first loop bench started at 10 kHz, where the 1 MOhm and 2 pF of the source already take 39
    degrees, and took the margin against that phase. The sweep now starts at 1 Hz and the margin is
    read at the last 0 dB crossing.
+
+Trim register and test mode
+---------------------------
+
+Test-mode eoc at the entry edge
+   The rdy edge that enters test mode registers the decision of the abandoned conversion's trial.
+   A pulse there would run into the pulse of the first mid-scale decision, so a tester would count
+   one pulse too few or take a decision on the wrong trial. eoc in test mode is the difference of a
+   toggle on rising rdy and its copy on falling rdy, the toggle moves only in the TEST state, so the
+   entry edge gives no pulse, and the difference is gated with the synchronised reset, because the
+   two flops reset together would leave a runt on eoc. The planted fault
+   test_eoc_copy_on_rising_rdy clocks the copy on the rising edge; the logic testbench then counts
+   211 failed checks.
+
+Trim write and first read
+   trim_we loads the trim register at a rdy edge, and the trim DAC then kicks its bias line (see
+   "Trim scan settling"), so the simulated tester holds trim_we high for one strobe, holds each code
+   for two strobes and reads the second. The first comparison made with a new code is the one of the
+   rdy edge after the write.
+
+Threshold of the macro below that of the core
+   On the same sample (make trim, seed 7, tt, schematic cells) the untrimmed threshold measured in
+   test mode on the macro was 32.023750 uA, and on the analog core with its pins driven from the bench
+   32.031250 uA. The maximum step (5 and 1 ns) and the 1 kOhm pin drivers of the core deck (1 kOhm and
+   1 Ohm) changed neither figure. Runs by hand of both decks at a fixed 32.027 uA showed the cause: the
+   macro leaves reset with its DAC at code 0, whose operating point is the one ngspice starts from,
+   and the DAC goes to code 128 at the first rdy edge. From 1.4 to 2.4 us after that the DAC bias
+   nodes iref and dac_vbn still moved by about 6 uV per us, which with the transconductance of 128
+   units is about 2.6 nA per us at the summing node, and tia_out rose by 0.12 mV per us. The change
+   per strobe shrank by about 0.92 each strobe, a time constant of about 3 us. The core deck starts
+   at code 128 and is settled. This is the bias line's slow recovery seen in "Threshold bisected right
+   after a full-scale step". The untrimmed offset of the offset testbench, its first measurement, is
+   therefore taken before the line has settled, by up to about 8 nA; the trim and the trimmed offset
+   come later in the session. A longer wait in the testbench would cost about 50 CPU-s a session, so
+   the datasheet asks a tester to wait 10 us in test mode before the first read instead, which no
+   testbench simulates.
+
+Error and noise model
+---------------------
+
+Mismatch draw changes with the ngspice start-up file
+   signoff starts ngspice with ``set ngbehavior=hsa``, and with it the same seed draws another
+   mismatch sample than without it. ``make trim`` and ``make model`` run ngspice without it, so their
+   seed 7 is not any of signoff's samples. DC sweeps of the converter deck were also much slower under
+   hsa than operating points, so the model testbench uses operating points in one pipe-mode session.
+
+Latch offset in the converter
+   The model isolates the latch's offset with a current source across the preamp outputs, in the
+   same session as the op-amp and preamp offsets, with the latch clocked as in conversion. Seen at
+   the preamp output, the drawn latch then flips at +18.5 to +28 mV over the corners and samples of
+   the model runs, where the latch testbench, whose inputs come from ideal sources, flips between
+   +0.3 and +0.6 mV (a schematic run of sample 1 gave -6.3 mV). Referred to the input through the
+   preamp gain and Rf it is below 20 nA, and the production trim removes it with the rest. Its cause,
+   most likely the latch's kickback into the preamp's resistive loads, was not traced further.
+
+Trim scan against noise
+   The model's comparator noise of 10.7 to 11.7 nA rms at code 128 is about a third of a trim step
+   (31.25 nA), so near the flip a repeated decision can change. The model predicts that 0.1 to 0.2 %
+   of parts fail the scan's monotonic check, which is the share that the trim yield misses, and its
+   worst offsets after trim are 55 to 57.5 nA.
+
+Sequencer flow
+--------------
+
+Constraints of a rdy-clocked sequencer
+   rdy is the clock, at 4 MHz. cmp settles at least 1.4 ns before the rdy edge that samples it
+   (the extracted latch's lead is 1.46 to 2.14 ns over the corners in the latch testbench of the
+   run of commit 61db99d, least at ff_hot), and it
+   changes again only with the next decision, which starts at the next rising clk edge, at least half
+   a period after rdy. Its input delay is therefore 248.6 ns at most and 125 ns at least. The tester
+   pins (rst_n, test, trim_we, trim) have half a period each way, rst_n's own release is a false path
+   because it goes through the two reset flops, and the DAC and trim drivers must settle within 3 ns
+   of rdy into 4.5 fF. The four-input OR and NOR cells are left out, because their four-high PMOS
+   stacks took over 1 ns on the cmp path at the slow corner. The kit has no Liberty file at 110 C or
+   at 1.71 V, so the slow corner is ss at 100 C and 1.60 V and the fast corner is ff at -40 C and
+   1.95 V, both beyond the specification's range.
+
+Slow corner at -40 C
+   The flow first timed only ss at 100 C, with 0.452 ns of setup slack on the cmp path. At 1.60 V
+   the kit's ss cells are slower cold than hot: timing the same routed block with ss at -40 C and
+   1.60 V gave 0.278 ns (runs of flow/corners.tcl by hand on the routed block of the run of commit
+   61db99d; ff at 100 C and 1.95 V gave more hold and removal slack than ff at -40 C, 0.171 against
+   0.152 ns, so the fast corner stays). The flow testbench
+   now times ss at -40 C as well and takes the worst of the three corners. The flow still repairs
+   only at ss at 100 C and ff at -40 C, because the cold corner has positive slack as routed.
+
+Short rdy pulse
+   A comparison that resolves just before clk falls gives rdy a short pulse. Static timing bounds
+   every path between rdy edges a period apart, but not the test-mode toggle's copy on the falling
+   rdy edge after such a pulse, nor the flops' minimum pulse width. No testbench measures the shortest
+   rdy pulse; the datasheet lists it as a known limit.
+
+LVS of the routed logic
+   The stock flow's LVS step fails as installed, so the routed logic is checked by its timing, its
+   router and KLayout DRC counts and its antenna counts only.
 
 Redrawn schematics
 ------------------

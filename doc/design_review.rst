@@ -119,14 +119,15 @@ Cases of the second review
        sequencer registers leave reset and others do not.
      - Reset is asserted at once and released inside the macro through two flip-flops clocked by rdy.
      - logic bench: release at the same instant as a rdy edge, then every conversion checked.
-       Recovery and removal in the OpenROAD flow are open with the flow (signoff/pending).
+       flow bench: recovery and removal timed on every reset pin of the routed logic at the slow and
+       fast corners with a 5 % derate (rows flow_setup_slack and flow_hold_slack).
    * - 3
      - The offset rows have only an upper limit, so a signed offset of -150 nA passes 62.5 nA.
      - The judged figures are magnitudes and the worst is taken by magnitude; the signed offset is
-       printed beside them. The model's threshold error must follow the same rule when the model
-       is built.
+       printed beside them. The model's threshold error follows the same rule.
      - tests/test_transition.py (unequal signed values in both orders); offset bench prints
-       pre_na, post_na and post27_na as magnitudes.
+       pre_na, post_na and post27_na as magnitudes; model bench prints threshold_error_na as a
+       magnitude with the signed value beside it (tests/test_model.py, both signs).
 
 Cases of the review of the first cut
 ------------------------------------
@@ -191,3 +192,69 @@ ss_cold, and the CI time comes from a clean-clone run of ``.ci/run`` under ``tim
        at a 2 ns maximum step, and the loop, latch and tia testbenches were made cheaper, with no
        corner, sample or case fewer.
      - CPU time of a clean-clone run, design notes, "CPU time of the testbenches".
+
+Cases met while the logic, the model and the flow were built
+------------------------------------------------------------
+
+These cases were found while the trim register, the test mode, the error and noise model and the
+sequencer's flow were built, by reading the port table and the logic against each other and by the
+runs named in the design notes. They are listed here with the first cut's cases because each changed
+what a part does or what a user must do.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 26 40
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - The rdy edge that enters test mode registers the abandoned conversion's trial. An eoc pulse
+       there runs into the first mid-scale decision's pulse, and a tester counts one pulse too few.
+     - eoc in test mode is a toggle on rising rdy, moved only in the TEST state, against its copy on
+       falling rdy, gated with the synchronised reset.
+     - logic bench: test mode entered and left mid-conversion, one eoc pulse per decision; planted
+       fault test_eoc_copy_on_rising_rdy (row logic_bench).
+   * - 2
+     - A trim code written with trim_we reaches the trim DAC only at the next rdy edge, and the trim
+       source then kicks its bias line, so a decision read right after the write belongs to the old
+       code or to a moving one.
+     - The tester holds trim_we for one strobe and each code for two strobes, and reads the second;
+       the datasheet gives the same sequence on the macro's pins.
+     - offset and sweep_trim benches, which trim through test, trim_we and decision (rows
+       offset_trimmed and codes_trimmed).
+   * - 3
+     - The sequencer samples cmp on rdy, and cmp is held by the SR latch only until the next
+       decision. Without a bound on when cmp may change, the flow's hold check judges either a race
+       that cannot happen or none at all.
+     - cmp's input delay is at least half a period, because the next decision starts at the next
+       rising clk edge, and at most a period less 1.4 ns.
+     - flow bench: hold slack at the fast corner and setup slack at the slow corners with a 5 %
+       derate (rows flow_hold_slack and flow_setup_slack).
+   * - 4
+     - A comparison that resolves just before clk falls gives rdy a short pulse, and static timing
+       does not bound its width against the flops' minimum pulse width.
+     - None in this work; the datasheet lists it as a known limit.
+     - latch bench counts rdy edges near balance (row latch_double_rdy); no testbench measures the
+       shortest rdy pulse.
+   * - 5
+     - The macro leaves reset with the DAC at code 0 and goes to code 128 in test mode; the DAC bias
+       line then takes about 3 us to settle, and a threshold read in the first microseconds is about
+       8 nA low.
+     - The datasheet's trim procedure waits 10 us in test mode before the first read. The
+       testbenches wait four strobes, so their offset before trim carries this error.
+     - runs by hand at tt on one sample (design notes, "Threshold of the macro below that of the
+       core"); no testbench in CI.
+   * - 6
+     - signoff starts ngspice with ``set ngbehavior=hsa``, which changes the mismatch draw, so the
+       sample of ``make trim`` or ``make model`` with a given seed is none of signoff's samples.
+     - The README and the datasheet say so; the model's figures in the datasheet come from the
+       signoff runs.
+     - model bench at five corners and two samples under signoff (rows model_threshold and inl).
+   * - 7
+     - The flow timed setup only with the kit's ss cells at 100 C. At 1.60 V they are slower at
+       -40 C, where the routed block has 0.278 ns of setup slack against 0.452 ns hot, so the worst
+       setup slack was not judged.
+     - The flow testbench times ss at -40 C and 1.60 V as a third corner and takes the worst.
+     - flow bench, row flow_setup_slack.

@@ -34,7 +34,7 @@ for stage in synth floorplan place cts route finish drc; do
 done
 
 # time each corner alone
-for corner in slow:ss_100C_1v60:max fast:ff_n40C_1v95:min typical:tt_025C_1v80:nom; do
+for corner in slow:ss_100C_1v60:max slow_cold:ss_n40C_1v60:max fast:ff_n40C_1v95:min typical:tt_025C_1v80:nom; do
     IFS=: read -r name liberty rc <<< "$corner"
     echo "flow: timing at the $name corner ($liberty, $rc RC)"
     if ! FLOW_CORNER=$name FLOW_LIB=$libs/sky130_fd_sc_hd__$liberty.lib \

@@ -14,7 +14,7 @@ rising clock edge, and the sequencer runs on the latch's own rdy.
 ```
                      bench source: Iin || 1 MOhm || 2 pF
                                   |
-   trim[4:0] --> trim DAC ------> + sum (held at vcm) <--+-- Rf 40k, Cf 0.8p --+
+   trim_q[4:0] > trim DAC ------> + sum (held at vcm) <--+-- Rf 40k, Cf 0.8p --+
                  +-500 nA         |                      +-- clamps vgn, vgp --+
                                   |                                            |
    8-bit DAC <--------------------+---> (-) tia  (+) <-- vcm                   |
@@ -24,8 +24,13 @@ rising clock edge, and the sequencer runs on the latch's own rdy.
         |                                    v
    dac[7:0]                     StrongARM + SR + rdy filter <-- clk
         |                                    | cmp, rdy
-        +---------- sar_logic (rdy-clocked) <+ ---> code[7:0], eoc
+        +---------- sar_logic (rdy-clocked) <+ ---> code[7:0], eoc, decision
+                    ^    trim register, test mode
+                    +--- rst_n, test, trim_we, trim[4:0]
 ```
+
+The datasheet, doc/datasheet.rst, is the user guide: pins, operating conditions, the electrical
+characteristics with their limits and worst corners, and the production trim on the macro's pins.
 
 ## Ports
 
@@ -51,17 +56,17 @@ The tia, preamp and latch are drawn in Magic, and every converter figure below i
 their extracted netlists (C only); the DAC array, the trim DAC and the bias cell stay schematic, as
 the specification allows, so signoff labels these rows "met on the schematic". The DNL row is the
 DAC into the extracted tia. The figures are those of the run of `.ci/run` on a clean clone of commit
-7b96582 (`signoff run signoff/isar.toml`, SIGNOFF OPEN, 28 of 32 rows met and the other four not
-built); the run of commit 068ea71, before the tester's maximum step went from 2 to 5 ns, gave the
-same figures.
+61db99d (`signoff run signoff/isar.toml`, SIGNOFF PASS, 32 of 32 rows met, and 3 of 3 planted faults
+caught). doc/datasheet.rst gives every row with its source and the run, and was made from the same
+run.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Codes at 12 inputs, untrimmed, tt | within 1 LSB | 0 LSB | tt |
 | Codes at 12 inputs, trimmed, five corners | within 1 LSB | 1 LSB | ss_hot_lowrc |
-| Offset after trim, 4 samples at five corners | at most 62.5 nA | 13.75 nA | ff_hot sample 1 |
-| Offset before trim (reported) | none | 83.75 nA largest | tt sample 1, 20 samples |
-| Offset with the 27 C trim code (reported) | none | 18.75 nA largest | 20 samples |
+| Offset after trim, 4 samples at five corners | at most 62.5 nA | 11.25 nA | tt sample 3 |
+| Offset before trim (reported) | none | 91.25 nA largest | tt sample 1, 20 samples |
+| Offset with the 27 C trim code (reported) | none | 16.25 nA largest | ss_hot_highrc sample 1, 20 samples |
 | Wrong decisions after a full-scale step | 0 | 0 | five corners |
 | Balanced decisions after a step with more than one rdy edge | 0 | 0 | five corners |
 | Loop phase margin at every crossing, clamps off, codes 0 and 255 | at least 60 deg | 83.4 deg | ss_hot_lowrc |
@@ -70,10 +75,19 @@ same figures.
 | Loop phase margin, 1 to 30 uA in a clamp | at least 45 deg | 46.4 deg | ss_hot_lowrc |
 | Clamp replica loop phase margin | at least 60 deg | 87.0 deg | ff_hot |
 | DNL over 10 samples | at most 0.5 LSB | 0.23 LSB | ss_cold sample 7 |
-| Supply current over the sweep | at most 800 uA | 312 uA | tt |
+| Model threshold against the transistors, 2 samples at five corners | at most 20 nA | 0.078 nA (the bench's resolution) | every run |
+| INL from the model's code density, 200 instances a run | at most 0.5 LSB | 0.27 LSB | ss_cold sample 1 |
+| Supply current over the sweep, analog | at most 800 uA | 312 uA | tt |
+| Supply current with the routed logic's 4.7 uA (8.4 uW from the flow) | at most 800 uA | 317 uA | tt |
 | Input-referred noise to 5 MHz (.noise estimate) | at most 25 nA | 17.2 nA | ss_hot_highrc |
 | Sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus |
-| Model threshold, INL, flow slack and violations | | not built | |
+| Routed logic setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 | 0.452 ns, 0.152 ns | flow |
+| Routed logic routing, antenna, DRC and timing violations | 0 | 0 | flow |
+
+The model testbench also gives, over its ten runs, a DNL of 0.17 to 0.47 LSB over its instances, a
+trim yield of 0.998 to 1 (the share of 1000 modelled parts within 62.5 nA after trim; the misses are
+parts whose trim scan is not monotonic because of comparator noise of 10.7 to 11.7 nA rms) and
+parameters measured on transistors of the same sample.
 
 The block rows of the same run are met at all five corners: preamplifier gain 38.3 to 85.1 (at
 least 20) with its common mode 0.44 to 0.58 V below vdd, latch rdy counts with a clock-to-rdy delay
@@ -88,13 +102,18 @@ netlist:
 | tia | 86 x 58 um | 381 fF | phase margin at least 60 deg | 83.0 deg |
 | preamp | 35 x 136 um | 69 fF | gain at least 20 | 38.3 |
 | latch | 2786 um2 | 313 fF | no wrong decision | 0 |
+| sar_logic (routed, OpenROAD) | 67 x 67 um die, 1732 um2 of cells | | slack at least 0 | 0.152 ns hold |
 
 The thinnest margins are the loop's minimum of abs(1 + L) at ss_cold and its clamped margin at
-ss_hot_lowrc. Every testbench was also run once outside CI at the three crossings that the corners
-leave out (ff at 110 C and 1.71 V, tt at 0 C and 110 C) on commit 2e269a3 with the extracted front
-end, and every row was met there; doc/design_notes.rst gives those runs and figures.
+ss_hot_lowrc. Every testbench of the analog core was also run once outside CI at the three
+crossings that the corners leave out (ff at 110 C and 1.71 V, tt at 0 C and 110 C) on commit
+2e269a3 with the extracted front end, and every row was met there; doc/design_notes.rst gives those
+runs and figures. The model and flow testbenches, and the trim through the macro's pins, were not
+run at those crossings. The routed logic was not compared against its netlist, because the stock
+flow's LVS step does not run in this installation.
 
-Rows that are not met or not built are listed in signoff/pending, which `make test` prints.
+Rows that are not met or not built are listed in signoff/pending, which `make test` prints; it is
+empty.
 
 ## Commands
 
@@ -108,13 +127,21 @@ A fresh machine needs two commands:
 Further targets are `make layout` (the drawn cells into build/layout/), `make corners` (every corner
 and the mismatch runs of the converter and block testbenches), `make trim SEED=7` (the production
 trim on one mismatch sample at tt, printing the pre-trim offset, the chosen code and the post-trim
-offset), `make model` and `make datasheet`. The last two say that their part is not built yet and
-exit non-zero.
+offset), `make model SEED=7` (the error and noise model of one sample at tt: its parameters from the
+block runs, its threshold against one transistor run, its code-density INL and DNL, its trim yield
+and noise, and the plots doc/model_linearity.png and doc/model_trim_offsets.png), `make flow` (the
+sequencer through the PDK's stock OpenROAD flow on sky130_fd_sc_hd, with `make flow_picture` for
+doc/layout_sar_logic.png) and `make datasheet` (doc/datasheet.rst and its plots from the signoff run
+in build/, running `signoff run` first where build/ holds none, and `make model` where its plot is
+missing; `RUN="..."` names the run in the datasheet). `make trim` and `make model` start ngspice
+without signoff's `set ngbehavior=hsa`, which changes the mismatch draw, so their seed 7 is none of
+signoff's samples.
 
-CI runs `.ci/run`, which checks for the tools, installs the pinned Python packages and calls
-`make test`. The run on a clean clone of commit 7b96582, with an empty HOME and the shared
-lock beside it, took 900 s on 8 cores and 109.2 CPU minutes (user plus system). The first cut's run, of commit abe4945, took 266 CPU
-minutes; doc/design_notes.rst gives the CPU time of each testbench and what made them cheaper.
+CI runs `.ci/run`, which installs make and patch where they are missing, checks for the tools,
+installs the pinned Python packages and calls `make test`. The run on a clean clone of commit
+61db99d, with an empty HOME and the shared lock beside it, took 1343 s on 8 cores and 144.0 CPU
+minutes (141.9 user and 2.1 system). The first cut's run, of commit abe4945, took 266 CPU minutes;
+doc/design_notes.rst gives the CPU time of each testbench and what made them cheaper.
 
 ## Sign-off
 
@@ -124,9 +151,9 @@ everything that failed is on the pending list, and it is not a sign-off.
 
 ## Tools
 
-ngspice 45 with d_cosim and Icarus Verilog 13, xschem, Magic, Netgen and KLayout, Python 3.11 with
-pytest, and the SKY130 PDK under $PDK_ROOT. Yosys and OpenROAD will be needed for the sequencer's
-flow, which is not built yet.
+ngspice 45 with d_cosim and Icarus Verilog 13, xschem, Magic, Netgen and KLayout, Yosys and
+OpenROAD with the stock flow under $FLOW_HOME, Python 3.11 with pytest, numpy and matplotlib (pinned
+in requirements.txt), and the SKY130 PDK under $PDK_ROOT.
 
 ## Layout of the repository
 
@@ -137,7 +164,8 @@ flow, which is not built yet.
 | layout/ | one Magic Tcl script per drawn cell (tia, preamp, latch) |
 | rtl/ | sar_logic.sv, the rdy-clocked sequencer |
 | benches/ | ngspice testbenches, the command testbenches with the simulated tester, and the sequencer testbench |
-| isar/ | production trim and the transition measurement |
-| tests/ | pytest tests of isar/, and the planted faults in tests/faults/ |
+| flow/ | the sequencer's OpenROAD configuration, constraints and run script, and the script that draws its layout picture |
+| isar/ | production trim, the transition measurement and the error and noise model |
+| tests/ | pytest tests of isar/ and the model bench, their input files in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | design review, design notes and the layout pictures (layout_tia.png, layout_preamp.png, layout_latch.png) |
+| doc/ | datasheet (generated by make_datasheet.py from datasheet_template.rst) with its plots, design review, design notes and the layout pictures |
