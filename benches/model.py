@@ -3,14 +3,13 @@
 
 import argparse
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from tester import CELLS, ROOT, Session, SimulationError, Tester, report_cpu
+from tester import Session, SimulationError, Tester, report_cpu, standalone_files
 
 from isar.model import (INSTANCE_SEED, LINEARITY_INSTANCES, MID_CODE, POST_TRIM_LIMIT_NA, SOURCE_KOHM, TOP_CODE,
                         TRIM_STEP_UA, YIELD_INSTANCES, Model, ModelError, Parameters, linearity_over_instances,
@@ -262,18 +261,8 @@ def measure_threshold(tester, predicted_ua):
 
 
 def standalone(corner, seed):
-    """Header and netlist for a run by hand at tt, on the schematic netlists."""
-    if corner != "tt":
-        raise SimulationError("a run by hand is at tt only; other corners run through signoff")
-    folder = ROOT / "build" / "model" / f"seed{seed}"
-    folder.mkdir(parents=True, exist_ok=True)
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    header = folder / "header.spice"
-    header.write_text(f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt_mm\n"
-                      f".option seed={seed}\n.temp 27\n.param vdd=1.8\n")
-    netlist = folder / "cells.spice"
-    netlist.write_text("".join((ROOT / "build" / "xschem" / f"{cell}.spice").read_text() for cell in CELLS))
-    return folder, header, netlist, 1.8, 27.0
+    """Run folder, header, netlist, supply and temperature for a run by hand at tt, on the schematic netlists."""
+    return (*standalone_files("model", corner, seed), 1.8, 27.0)
 
 
 def plot(folder, sample, instances, offsets_na):

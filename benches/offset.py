@@ -2,11 +2,9 @@
 """Offset before and after the production trim."""
 
 import argparse
-import os
 import sys
-from pathlib import Path
 
-from tester import CELLS, ROOT, WINDOW_UA, SimulationError, Tester, report_cpu
+from tester import WINDOW_UA, SimulationError, Tester, report_cpu, standalone_files
 
 from isar.transition import TransitionError, offset_na
 from isar.trim import TARGET_UA, TrimLogError, production_trim
@@ -16,18 +14,8 @@ STEP_UA = 0.03125
 
 
 def standalone(corner, seed):
-    """Header and netlist for a run by hand, as the sign-off tool would make them at tt."""
-    if corner != "tt":
-        raise SimulationError("a run by hand is at tt only; other corners run through signoff")
-    folder = ROOT / "build" / "trim" / f"seed{seed}"
-    folder.mkdir(parents=True, exist_ok=True)
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    header = folder / "header.spice"
-    header.write_text(f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt_mm\n"
-                      f".option seed={seed}\n.temp 27\n.param vdd=1.8\n")
-    netlist = folder / "cells.spice"
-    netlist.write_text("".join((ROOT / "build" / "xschem" / f"{cell}.spice").read_text() for cell in CELLS))
-    return Tester(folder, header, netlist, 1.8, 27.0, "trim")
+    """Tester for a run by hand at tt, as the sign-off tool would set it up."""
+    return Tester(*standalone_files("trim", corner, seed), 1.8, 27.0, "trim")
 
 
 def trim(session, log_name):

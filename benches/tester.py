@@ -37,6 +37,21 @@ class SimulationError(RuntimeError):
     pass
 
 
+def standalone_files(kind, corner, seed):
+    """Run folder, header and schematic netlist for a run by hand at tt, as the sign-off tool would make them."""
+    if corner != "tt":
+        raise SimulationError("a run by hand is at tt only; other corners run through signoff")
+    folder = ROOT / "build" / kind / f"seed{seed}"
+    folder.mkdir(parents=True, exist_ok=True)
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    header = folder / "header.spice"
+    header.write_text(f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt_mm\n"
+                      f".option seed={seed}\n.temp 27\n.param vdd=1.8\n")
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join((ROOT / "build" / "xschem" / f"{cell}.spice").read_text() for cell in CELLS))
+    return folder, header, netlist
+
+
 def report_cpu(label):
     """Print the CPU time of the simulations that this run has waited for."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -69,15 +84,9 @@ class Tester:
         return other
 
     # deck pieces
-    def _circuit(self, name, sense, trim_pins, dac_pins):
-        """The analog core with its bench sources; each pin source is given as its ngspice value text."""
-        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-        lines = [
-            f"isar core {name}",
-            self.header,
-            f".include {self.netlist}",
-            f".include {pdk}/{KIT_CELLS}",
-            f".include {ROOT}/spice/isar_analog.spice",
+    def _sources(self, sense):
+        """Supply, references, the sense source with its impedance, and the clock."""
+        return [
             f"vdd vdd 0 {self.vdd}",
             "vss vss 0 0",
             "vcmsrc vcmsrc 0 0.9",
@@ -90,6 +99,18 @@ class Tester:
             "csource iin return 2p",
             f"vclk clksrc 0 pulse(0 {self.vdd} {FIRST_STROBE - 0.5e-9:.4g} 1n 1n 124n 250n)",
             "rclk clksrc clk 50",
+        ]
+
+    def _circuit(self, name, sense, trim_pins, dac_pins):
+        """The analog core with its bench sources; each pin source is given as its ngspice value text."""
+        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+        lines = [
+            f"isar core {name}",
+            self.header,
+            f".include {self.netlist}",
+            f".include {pdk}/{KIT_CELLS}",
+            f".include {ROOT}/spice/isar_analog.spice",
+            *self._sources(sense),
         ]
         # drive the code pins through their own drivers
         for bit, value in enumerate(dac_pins):
@@ -124,18 +145,7 @@ class Tester:
             f".include {self.netlist}",
             f".include {pdk}/{KIT_CELLS}",
             self.macro_include(),
-            f"vdd vdd 0 {self.vdd}",
-            "vss vss 0 0",
-            "vcmsrc vcmsrc 0 0.9",
-            "rcm vcmsrc vcm 1k",
-            "iref vdd iref 2u",
-            "ibias vdd ibias 10u",
-            "vreturn return 0 0.9",
-            f"isense return iin {sense}",
-            "rsource iin return 1meg",
-            "csource iin return 2p",
-            f"vclk clksrc 0 pulse(0 {self.vdd} {FIRST_STROBE - 0.5e-9:.4g} 1n 1n 124n 250n)",
-            "rclk clksrc clk 50",
+            *self._sources(sense),
             f"vrst rstsrc 0 pwl(0 0 {RESET_RELEASE:g} 0 {RESET_RELEASE + 1e-9:g} {self.vdd})",
             "rrst rstsrc rst_n 1k",
             f"vtest testsrc 0 {self.vdd}",
