@@ -10,14 +10,15 @@ figures that stand now are those of the CI run named in the README.
 CPU time of the testbenches
 ---------------------------
 
-Each ngspice run uses one thread. The whole run of ``.ci/run`` on a clean clone of commit 61db99d,
-with an empty HOME, took 1343 s on 8 cores and 144.0 CPU minutes (141.9 user and 2.1 system, from
-``time``) on an otherwise idle machine. The run of commit 7b96582, before the model, the flow, the
+Each ngspice run uses one thread. The whole run of ``.ci/run`` on a clean clone of commit af75ec3,
+with an empty HOME, took 1227 s on 8 cores and 136.0 CPU minutes (133.7 user and 2.3 system, from
+``time``) on an otherwise idle machine; the run of commit 61db99d, with the same testbenches but for
+the flow's third timing corner, took 144.0. The run of commit 7b96582, before the model, the flow, the
 trim through the macro's pins and the two planted faults of that work, took 109.2 CPU minutes; the
 earlier whole runs, with the tester at a 2 ns maximum step, took 109.9 CPU minutes (commit 068ea71,
 with another run sharing the machine) and 129.8 CPU minutes (commit 805e73b, idle), so whole-run CPU
 times here vary by about 20 %. The command testbenches except flow print the CPU time of their own
-simulations, and the table gives those figures of the run of commit 61db99d; for the deck testbenches
+simulations, and the table gives those figures of the run of commit af75ec3; for the deck testbenches
 and flow it gives the time from the first to the last file written in each run folder under
 build/signoff/isar/spec, which with every core busy is close to, and no less than, the CPU time.
 
@@ -30,52 +31,52 @@ build/signoff/isar/spec, which with every core busy is close to, and no less tha
      - Total
    * - offset
      - 20
-     - 76 to 199 CPU-s
-     - 50.2 min
+     - 78 to 193 CPU-s
+     - 49.0 min
    * - sweep_trim
      - 5
-     - 289 to 352 CPU-s
-     - 26.9 min
+     - 299 to 330 CPU-s
+     - 25.8 min
    * - decision
      - 5
-     - 132 to 180 CPU-s
-     - 12.9 min
+     - 146 to 187 CPU-s
+     - 14.5 min
    * - model
      - 10
-     - 63 to 78 CPU-s
-     - 12.0 min
+     - 49 to 84 CPU-s
+     - 11.6 min
    * - loop
      - 5
-     - 90 to 117 s
-     - 8.2 min
+     - 89 to 112 s
+     - 8.4 min
    * - sweep
      - 1
-     - 377 s
-     - 6.3 min
+     - 363 s
+     - 6.1 min
    * - tia
      - 5
-     - 58 to 72 s
-     - 5.3 min
+     - 41 to 51 s
+     - 3.7 min
    * - dnl
      - 20
-     - 12 to 17 s
-     - 4.8 min
+     - 10 to 21 s
+     - 4.9 min
    * - flow
      - 1
-     - 169 s
-     - 2.8 min
+     - 139 s
+     - 2.3 min
    * - latch, dac, preamp, bias, noise
      - 5 each
-     - 10 to 13 s, 5 to 6 s, and under 3 s
-     - 1.5 min
+     - 8 to 9 s, 3 to 4 s, and under 3 s
+     - 1.3 min
    * - logic
      - 1
      - under 1 s
      - under 0.1 min
 
-The three planted faults took 167 s of wall time in the same run (signoff's faults check). The
-offset and sweep_trim testbenches grew from 43.1 and 22.7 minutes in the run of commit 7b96582; they
-now trim through the macro's pins with the sequencer co-simulated in Icarus, and that change was not
+The three planted faults took 96 s of wall time in the same run (signoff's faults check), against
+167 s in the run of commit 61db99d. The offset and sweep_trim testbenches grew from 43.1 and 22.7
+minutes in the run of commit 7b96582; they now trim through the macro's pins with the sequencer co-simulated in Icarus, and that change was not
 timed apart from the others.
 
 The configurations of the drawn tia, preamp and latch add their DRC, LVS and extraction (seconds)
@@ -185,7 +186,7 @@ Planted fault in the unit sink
    slipped decimal point, so by the area rule of mismatch each unit's threshold spreads about three
    times as much. The model bench
    would see it in its bit currents and unit sigma, but the dnl testbench is the shortest that
-   catches it: in the run of commit 61db99d it gave 1.06 LSB at ss_cold sample 7, with 4 of its 20
+   catches it: in the run of commit af75ec3 it gave 1.06 LSB at ss_cold sample 7, with 4 of its 20
    runs above 0.5 LSB.
 
 Unit drains too low
@@ -209,7 +210,7 @@ Drawn latch offset of 15 mV
 
 Extracted latch delay
    The extracted latch took 4.31 ns from the clk pin to rdy at ss_cold (2.12 ns on the schematic)
-   when it was first drawn, against the 5 ns of row latch_delay; the run of commit 61db99d gives
+   when it was first drawn, against the 5 ns of row latch_delay; the run of commit af75ec3 gives
    4.28 ns. The clock buffer adds 0.2 ns of it.
 
 High-resistance poly at W = 1 um
@@ -221,7 +222,7 @@ High-resistance poly at W = 1 um
 
 Wiring capacitance of the drawn tia
    Magic counts each MIM capacitor's plate fringe as wiring, so the extracted tia carried 399 fF of
-   wiring capacitance when this was found (381 fF in the run of commit 61db99d), 134 fF of it on sum and 36 fF across Cf (4.5 % more Cf). The loop rows are
+   wiring capacitance when this was found (381 fF in the run of commit af75ec3), 134 fF of it on sum and 36 fF across Cf (4.5 % more Cf). The loop rows are
    judged with it.
 
 Converter testbenches
@@ -324,7 +325,7 @@ Sequencer flow
 Constraints of a rdy-clocked sequencer
    rdy is the clock, at 4 MHz. cmp settles at least 1.4 ns before the rdy edge that samples it
    (the extracted latch's lead is 1.46 to 2.14 ns over the corners in the latch testbench of the
-   run of commit 61db99d, least at ff_hot), and it
+   run of commit af75ec3, least at ff_hot), and it
    changes again only with the next decision, which starts at the next rising clk edge, at least half
    a period after rdy. Its input delay is therefore 248.6 ns at most and 125 ns at least. The tester
    pins (rst_n, test, trim_we, trim) have half a period each way, rst_n's own release is a false path
@@ -340,7 +341,8 @@ Slow corner at -40 C
    1.60 V gave 0.278 ns (runs of flow/corners.tcl by hand on the routed block of the run of commit
    61db99d; ff at 100 C and 1.95 V gave more hold and removal slack than ff at -40 C, 0.171 against
    0.152 ns, so the fast corner stays). The flow testbench
-   now times ss at -40 C as well and takes the worst of the three corners. The flow still repairs
+   now times ss at -40 C as well and takes the worst of the three corners; in the run of commit
+   af75ec3 it gives 0.278 ns of setup slack, at that cold corner. The flow still repairs
    only at ss at 100 C and ff at -40 C, because the cold corner has positive slack as routed.
 
 Short rdy pulse

@@ -56,7 +56,7 @@ The tia, preamp and latch are drawn in Magic, and every converter figure below i
 their extracted netlists (C only); the DAC array, the trim DAC and the bias cell stay schematic, as
 the specification allows, so signoff labels these rows "met on the schematic". The DNL row is the
 DAC into the extracted tia. The figures are those of the run of `.ci/run` on a clean clone of commit
-61db99d (`signoff run signoff/isar.toml`, SIGNOFF PASS, 32 of 32 rows met, and 3 of 3 planted faults
+af75ec3 (`signoff run signoff/isar.toml`, SIGNOFF PASS, 32 of 32 rows met, and 3 of 3 planted faults
 caught). doc/datasheet.rst gives every row with its source and the run, and was made from the same
 run.
 
@@ -81,7 +81,7 @@ run.
 | Supply current with the routed logic's 4.7 uA (8.4 uW from the flow) | at most 800 uA | 317 uA | tt |
 | Input-referred noise to 5 MHz (.noise estimate) | at most 25 nA | 17.2 nA | ss_hot_highrc |
 | Sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus |
-| Routed logic setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 | 0.452 ns, 0.152 ns | flow |
+| Routed logic setup and hold slack, slow hot, slow cold and fast Liberty, 5 % derate | at least 0 | 0.278 ns, 0.152 ns | flow |
 | Routed logic routing, antenna, DRC and timing violations | 0 | 0 | flow |
 
 The model testbench also gives, over its ten runs, a DNL of 0.17 to 0.47 LSB over its instances, a
@@ -139,8 +139,8 @@ signoff's samples.
 
 CI runs `.ci/run`, which installs make and patch where they are missing, checks for the tools,
 installs the pinned Python packages and calls `make test`. The run on a clean clone of commit
-61db99d, with an empty HOME and the shared lock beside it, took 1343 s on 8 cores and 144.0 CPU
-minutes (141.9 user and 2.1 system). The first cut's run, of commit abe4945, took 266 CPU minutes;
+af75ec3, with an empty HOME and the shared lock beside it, took 1227 s on 8 cores and 136.0 CPU
+minutes (133.7 user and 2.3 system). The first cut's run, of commit abe4945, took 266 CPU minutes;
 doc/design_notes.rst gives the CPU time of each testbench and what made them cheaper.
 
 ## Sign-off
