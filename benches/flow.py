@@ -21,11 +21,15 @@ class Unread(Exception):
     pass
 
 
-def read_corner(name):
-    path = WORK / f"corner_{name}.rpt"
+def read_text(path):
     if not path.is_file():
         raise Unread(f"{path} is missing")
-    text = path.read_text()
+    return path.read_text()
+
+
+def read_corner(name):
+    path = WORK / f"corner_{name}.rpt"
+    text = read_text(path)
     values = {}
     for key in ["setup_slack_ns", "hold_slack_ns", "recovery_slack_ns", "removal_slack_ns", "setup_checks",
                 "hold_checks", "recovery_checks", "removal_checks", "raw_reset_pins", "timed_reset_pins",
@@ -42,19 +46,15 @@ def read_corner(name):
     return values
 
 
-def last_count(path, pattern):
-    if not path.is_file():
-        raise Unread(f"{path} is missing")
-    found = re.findall(pattern, path.read_text())
+def last_count(name, text, pattern):
+    found = re.findall(pattern, text)
     if not found:
-        raise Unread(f"{path.name}: no line matches {pattern}")
+        raise Unread(f"{name}: no line matches {pattern}")
     return int(found[-1])
 
 
 def klayout_items(path):
-    if not path.is_file():
-        raise Unread(f"{path} is missing")
-    text = path.read_text()
+    text = read_text(path)
     if "<report-database>" not in text or "</report-database>" not in text:
         raise Unread(f"{path.name} is not a complete KLayout report")
     return len(re.findall(r"<item>", text))
@@ -71,9 +71,10 @@ def main():
     # read the reports
     try:
         corners = {name: read_corner(name) for name in CORNERS + ["typical"]}
-        route_drc = last_count(LOGS / "5_2_route.log", r"Number of violations = (\d+)\.")
-        antenna_nets = last_count(LOGS / "5_2_route.log", r"Found (\d+) net violations")
-        antenna_pins = last_count(LOGS / "5_2_route.log", r"Found (\d+) pin violations")
+        route_log = read_text(LOGS / "5_2_route.log")
+        route_drc = last_count("5_2_route.log", route_log, r"Number of violations = (\d+)\.")
+        antenna_nets = last_count("5_2_route.log", route_log, r"Found (\d+) net violations")
+        antenna_pins = last_count("5_2_route.log", route_log, r"Found (\d+) pin violations")
         layout_drc = klayout_items(REPORTS / "6_drc.lyrdb")
     except Unread as error:
         print(f"flow: {error}", file=sys.stderr)

@@ -94,17 +94,6 @@ class BlockSession(Session):
         if names:
             self._command("save " + " ".join(names))
 
-    def set_pins(self, dac_code=None, trim_code=None, sense_ua=None):
-        if dac_code is not None and dac_code != self.dac_code:
-            self._alter("vd", [dac_code >> bit & 1 for bit in range(8)])
-            self.dac_code = dac_code
-        if trim_code is not None and trim_code != self.trim_code:
-            self._alter("vt", [(trim_code % 32) >> bit & 1 for bit in range(5)])
-            self.trim_code = trim_code
-        if sense_ua is not None and sense_ua != self.sense_ua:
-            self._command(f"alter isense dc = {sense_ua:.9f}u")
-            self.sense_ua = sense_ua
-
     def probe(self, sense_ua=None, latch_ua=None):
         """Operating point at the present pins, as the differences that the model reads."""
         self.set_pins(sense_ua=sense_ua)

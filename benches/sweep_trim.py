@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 """Conversion sweep after the production trim."""
 
-import os
 import re
 import subprocess
 import sys
 
 from offset import trim
-from tester import KIT_CELLS, ROOT, SimulationError, Tester, report_cpu
+from tester import ROOT, SimulationError, Tester, report_cpu
 
 from isar.transition import TransitionError
 from isar.trim import TrimLogError
@@ -17,8 +16,7 @@ def sweep_deck(tester):
     """The conversion sweep deck under this corner's header and netlist, as a deck testbench gets them."""
     title, *body = (ROOT / "benches" / "sweep.sp").read_text().splitlines()
     body = [tester.macro_include() if line.startswith(".include $ROOT/spice/isar.spice") else line for line in body]
-    head = [title, tester.header, f".include {tester.netlist}", f".include {os.environ.get('PDK_ROOT', '/opt/pdk')}/{KIT_CELLS}"]
-    return "\n".join(head + body) + "\n"
+    return "\n".join(tester.deck_head(title) + body) + "\n"
 
 
 def main():

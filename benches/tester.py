@@ -31,6 +31,12 @@ NEAR_UA = 0.08
 RESOLUTION_UA = 0.003
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CELLS = ["bias", "tia", "preamp", "latch", "dac_unit", "trim_dac"]
+# deck lines that tighten the truncation tolerance for the latch, with their reason
+TRTOL = [
+    "* The default truncation tolerance lets the latch regenerate within one coarse step and",
+    "* decide at random, so it is tightened as the XSPICE devices of the converter deck do.",
+    ".options trtol=1",
+]
 
 
 class SimulationError(RuntimeError):
@@ -84,6 +90,11 @@ class Tester:
         return other
 
     # deck pieces
+    def deck_head(self, title):
+        """Title, corner header, the cells' netlist and the kit's standard cells."""
+        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+        return [title, self.header, f".include {self.netlist}", f".include {pdk}/{KIT_CELLS}"]
+
     def _sources(self, sense):
         """Supply, references, the sense source with its impedance, and the clock."""
         return [
@@ -103,27 +114,14 @@ class Tester:
 
     def _circuit(self, name, sense, trim_pins, dac_pins):
         """The analog core with its bench sources; each pin source is given as its ngspice value text."""
-        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-        lines = [
-            f"isar core {name}",
-            self.header,
-            f".include {self.netlist}",
-            f".include {pdk}/{KIT_CELLS}",
-            f".include {ROOT}/spice/isar_analog.spice",
-            *self._sources(sense),
-        ]
+        lines = [*self.deck_head(f"isar core {name}"), f".include {ROOT}/spice/isar_analog.spice", *self._sources(sense)]
         # drive the code pins through their own drivers
         for bit, value in enumerate(dac_pins):
             lines += [f"vd{bit} d{bit}src 0 {value}", f"rd{bit} d{bit}src d{bit} 1k"]
         for bit, value in enumerate(trim_pins):
             lines += [f"vt{bit} t{bit}src 0 {value}", f"rt{bit} t{bit}src t{bit} 1k"]
-        lines += [
-            "xcore vdd vss iin iref ibias vcm clk d7 d6 d5 d4 d3 d2 d1 d0 t4 t3 t2 t1 t0 cmp rdy isar_analog",
-            "* The default truncation tolerance lets the latch regenerate within one coarse step and",
-            "* decide at random, so it is tightened as the XSPICE devices of the converter deck do.",
-            ".options trtol=1",
-        ]
-        return lines
+        lines.append("xcore vdd vss iin iref ibias vcm clk d7 d6 d5 d4 d3 d2 d1 d0 t4 t3 t2 t1 t0 cmp rdy isar_analog")
+        return lines + TRTOL
 
     def macro_include(self):
         """Include line of the macro, copied into the run folder with its compiled logic."""
@@ -138,12 +136,8 @@ class Tester:
 
     def _macro_circuit(self, name, sense, trim_code, writing=False):
         """The macro in test mode, with its reset released before the first strobe."""
-        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
         lines = [
-            f"isar macro {name}",
-            self.header,
-            f".include {self.netlist}",
-            f".include {pdk}/{KIT_CELLS}",
+            *self.deck_head(f"isar macro {name}"),
             self.macro_include(),
             *self._sources(sense),
             f"vrst rstsrc 0 pwl(0 0 {RESET_RELEASE:g} 0 {RESET_RELEASE + 1e-9:g} {self.vdd})",
@@ -159,11 +153,8 @@ class Tester:
         lines += [
             "xdut vdd vss iin iref ibias vcm clk rst_n trim4 trim3 trim2 trim1 trim0 trim_we test",
             "+ decision code7 code6 code5 code4 code3 code2 code1 code0 eoc isar",
-            "* The default truncation tolerance lets the latch regenerate within one coarse step and",
-            "* decide at random, so it is tightened as the XSPICE devices of the converter deck do.",
-            ".options trtol=1",
         ]
-        return lines
+        return lines + TRTOL
 
     def _deck(self, name, sense_pwl, trim_codes, strobes, dac_codes=None):
         stop = FIRST_STROBE + strobes * PERIOD
@@ -330,8 +321,8 @@ class Session:
         for bit, value in enumerate(values):
             self._command(f"alter {source}{bit} dc = {value * self.tester.vdd:g}")
 
-    def strobe(self, sense_ua=None, trim_code=None, dac_code=None):
-        """Set the pins for the next strobe and return its decision."""
+    def set_pins(self, sense_ua=None, trim_code=None, dac_code=None):
+        """Change the sources of the pins that differ from their present values."""
         if dac_code is not None and dac_code != self.dac_code:
             self._alter("vd", [dac_code >> bit & 1 for bit in range(8)])
             self.dac_code = dac_code
@@ -341,6 +332,10 @@ class Session:
         if trim_code is not None and trim_code != self.trim_code:
             self._set_trim(trim_code)
             self.trim_code = trim_code
+
+    def strobe(self, sense_ua=None, trim_code=None, dac_code=None):
+        """Set the pins for the next strobe and return its decision."""
+        self.set_pins(sense_ua, trim_code, dac_code)
         if self.strobes >= SESSION_STROBES:
             raise SimulationError(f"{self.name} needs more than {SESSION_STROBES} strobes")
         self._command(f"stop when time = {self._read_time(self.strobes):.6g}")
