@@ -3,9 +3,10 @@
 
 import sys
 
-from tester import SETTLE_STROBES, WINDOW_UA, SimulationError, Tester, report_cpu
+from tester import SETTLE_STROBES, SimulationError, Tester, report_cpu
 
 from isar.transition import LSB_UA, TransitionError
+from isar.trim import WINDOW_UA
 
 RESIDUE_UA = 0.125
 BALANCE_UA = 6e-6

@@ -12,9 +12,10 @@ import numpy as np
 from tester import Session, SimulationError, Tester, report_cpu, standalone_files
 
 from isar.model import (INSTANCE_SEED, LINEARITY_INSTANCES, MID_CODE, POST_TRIM_LIMIT_NA, SOURCE_KOHM, TOP_CODE,
-                        TRIM_STEP_UA, YIELD_INSTANCES, Model, ModelError, Parameters, linearity_over_instances,
-                        trim_statistics, trim_yield, unit_statistics)
+                        YIELD_INSTANCES, Model, ModelError, Parameters, linearity_over_instances, trim_statistics,
+                        trim_yield, unit_statistics)
 from isar.transition import MID_SCALE_UA, TransitionError, bisect_transition
+from isar.trim import TRIM_STEP_UA
 
 IREF_UA = 2.0
 PROBES = ("v(iin)", "v(vcm)", "v(return)", "v(xcore.tia_out)", "v(xcore.pre_p)", "v(xcore.pre_n)")

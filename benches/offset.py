@@ -4,13 +4,12 @@
 import argparse
 import sys
 
-from tester import WINDOW_UA, SimulationError, Tester, report_cpu, standalone_files
+from tester import SimulationError, Tester, report_cpu, standalone_files
 
 from isar.transition import TransitionError, offset_na
-from isar.trim import TARGET_UA, TrimLogError, production_trim
+from isar.trim import TARGET_UA, TRIM_STEP_UA, WINDOW_UA, TrimLogError, production_trim
 
 TRIM_TEMP = 27.0
-STEP_UA = 0.03125
 
 
 def standalone(corner, seed):
@@ -61,7 +60,7 @@ def main():
             sessions.append(session27)
             session27.settle()
             code27 = trim(session27, "tester27.log").code
-            post27 = offset_na(session.transition_near(code27, untrimmed - code27 * STEP_UA))
+            post27 = offset_na(session.transition_near(code27, untrimmed - code27 * TRIM_STEP_UA))
     except (SimulationError, TransitionError, TrimLogError) as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1

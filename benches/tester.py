@@ -12,8 +12,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from isar.transition import LSB_UA, TransitionError, bisect_transition  # noqa: E402
-from isar.trim import TARGET_UA  # noqa: E402
+from isar.transition import LSB_UA, bisect_transition  # noqa: E402
+from isar.trim import RESOLUTION_UA, TARGET_UA, measure_near  # noqa: E402
 
 PERIOD = 250e-9
 FIRST_STROBE = 125e-9
@@ -26,9 +26,6 @@ MAX_STEP = 5e-9
 SCAN_STROBES = 2
 SESSION_STROBES = 400
 RESET_RELEASE = 60e-9
-WINDOW_UA = 0.64
-NEAR_UA = 0.08
-RESOLUTION_UA = 0.003
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CELLS = ["bias", "tia", "preamp", "latch", "dac_unit", "trim_dac"]
 # deck lines that tighten the truncation tolerance for the latch, with their reason
@@ -384,11 +381,7 @@ class Session:
 
     def transition_near(self, code, expected_ua):
         """Transition in a narrow window around an expected value, and in the wide one where that misses."""
-        try:
-            return self.transition(code, expected_ua - NEAR_UA, expected_ua + NEAR_UA)
-        except TransitionError:
-            centre = self.dac_code * LSB_UA
-            return self.transition(code, centre - WINDOW_UA, centre + WINDOW_UA)
+        return measure_near(lambda low, high: self.transition(code, low, high), expected_ua, self.dac_code * LSB_UA)
 
     def close(self):
         if self.process.poll() is None:

@@ -529,6 +529,9 @@ def plot_decision(corner, waves, strobes, steps):
                               gridspec_kw={"height_ratios": [2, 2, 1]})
     period, first = tester_bench.PERIOD, tester_bench.FIRST_STROBE
     time = waves["time"]
+    # Each step comes a drive delay after a strobe, so the strobes before and after it stand at fixed times from it.
+    strobe_before = -tester_bench.DRIVE_DELAY * 1e9
+    strobe_after = (period - tester_bench.DRIVE_DELAY) * 1e9
     for column, (start, target) in enumerate([(255, 1), (1, 255)]):
         full, zoom, comparator = axes[:, column]
         for index, (case, strobe) in enumerate(zip(decision_bench.CASES, strobes)):
@@ -545,8 +548,6 @@ def plot_decision(corner, waves, strobes, steps):
                 axis.plot(relative, [(waves["tia_out"][sample] - VCM_V) * 1e3 for sample in picked], color=colour,
                           lw=1, label=label)
             comparator.plot(relative, [waves["cmp"][sample] for sample in picked], color=colour, lw=1)
-            strobe_after = (first + strobe * period - step_time) * 1e9
-            strobe_before = (first + (strobe - 1) * period - step_time) * 1e9
         for axis in (full, zoom, comparator):
             for mark in (strobe_before, strobe_after):
                 axis.axvline(mark, color="0.4", ls="--", lw=0.8)

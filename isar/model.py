@@ -10,23 +10,16 @@ from pathlib import Path
 import numpy as np
 
 from isar.transition import LSB_UA, MID_SCALE_UA, TransitionError, bisect_transition
-from isar.trim import TARGET_UA, TrimLogError, production_trim
+from isar.trim import RESOLUTION_UA, TARGET_UA, TrimLogError, measure_near, production_trim
 
 BITS = 8
 TOP_CODE = (1 << BITS) - 1
 MID_CODE = 1 << (BITS - 1)
 TRIM_BITS = 5
 TRIM_UNITS = (1, 2, 4, 8, 16)
-TRIM_STEP_UA = 0.03125
 SOURCE_KOHM = 1000.0
 REFERENCE_UNITS = 8
 POST_TRIM_LIMIT_NA = 62.5
-
-# The model measures each trim transition as the simulated tester does: a window of 80 nA
-# around the target, then one of 640 nA around mid-scale, bisected to 3 nA.
-NEAR_UA = 0.08
-WINDOW_UA = 0.64
-RESOLUTION_UA = 0.003
 
 DENSITY_PER_LSB = 64
 RAMP_MARGIN_LSB = 4
@@ -276,13 +269,10 @@ class Model:
         def decide(codes):
             return [decision(TARGET_UA, code) for code in codes]
 
+        # each trim transition is measured as the simulated tester measures it
         def measure(code):
-            try:
-                return bisect_transition(lambda level: decision(level, code), TARGET_UA - NEAR_UA,
-                                         TARGET_UA + NEAR_UA, RESOLUTION_UA)
-            except TransitionError:
-                return bisect_transition(lambda level: decision(level, code), MID_SCALE_UA - WINDOW_UA,
-                                         MID_SCALE_UA + WINDOW_UA, RESOLUTION_UA)
+            return measure_near(lambda low, high: bisect_transition(lambda level: decision(level, code), low, high,
+                                                                    RESOLUTION_UA), TARGET_UA, MID_SCALE_UA)
 
         try:
             chosen = production_trim(decide, measure, log_path)

@@ -3,10 +3,20 @@
 from dataclasses import dataclass
 from pathlib import Path
 
+from isar.transition import TransitionError
+
 TARGET_UA = 32.000
 CODE_MIN = -16
 CODE_MAX = 15
 HEADER = ("code", "transition_ua")
+# nominal trim step, an eighth of an LSB
+TRIM_STEP_UA = 0.03125
+
+# A trim transition is measured in a window of 80 nA around where it is expected and, where that
+# misses, in one of 640 nA around the centre, each bisected to 3 nA.
+NEAR_UA = 0.08
+WINDOW_UA = 0.64
+RESOLUTION_UA = 0.003
 
 
 class TrimLogError(ValueError):
@@ -136,6 +146,17 @@ def neighbours(flip):
     if flip == CODE_MIN:
         return [CODE_MIN, CODE_MIN + 1]
     return [flip - 1, flip]
+
+
+def measure_near(measure, expected_ua, centre_ua):
+    """Transition in the narrow window around an expected value, and in the wide one around the centre where that misses.
+
+    measure(low_ua, high_ua) returns the transition within one window, or raises TransitionError.
+    """
+    try:
+        return measure(expected_ua - NEAR_UA, expected_ua + NEAR_UA)
+    except TransitionError:
+        return measure(centre_ua - WINDOW_UA, centre_ua + WINDOW_UA)
 
 
 def production_trim(decide, measure, log_path):
