@@ -9,7 +9,7 @@ LOGIC := build/rtl/sar_logic.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEED ?= 7
 
-.PHONY: all netlists logic layout generated typ corners trim model flow flow_picture datasheet test pending clean
+.PHONY: all netlists logic layout generated typ corners trim model flow flow_picture layout_pictures datasheet test pending clean
 
 all: netlists logic layout
 
@@ -69,7 +69,11 @@ flow:
 
 # draw the routed sequencer from the final GDS
 flow_picture:
-	$${PYTHON_EXE:-python3} flow/layout_png.py
+	$${PYTHON_EXE:-python3} doc/layout_png.py sar_logic
+
+# draw the tia, preamp and latch from their GDS
+layout_pictures: layout
+	$${PYTHON_EXE:-python3} doc/layout_png.py tia preamp latch
 
 # datasheet from the sign-off run in build/, running sign-off and the model where they are missing
 RUN ?=
