@@ -39,6 +39,19 @@ proc via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
+# m3 to m4 via with both landings
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# m1 to m3 via stack
+proc stack {x y} {
+    via1 $x $y
+    via2 $x $y
+}
+
 # vertical m1 from a terminal to a track, dropped onto the track
 proc drop {x y1 y2} {
     rect m1 [expr {$x - 0.115}] [expr {min($y1, $y2)}] [expr {$x + 0.115}] [expr {max($y1, $y2)}]
@@ -68,8 +81,8 @@ for {set k 0} {$k < 6} {incr k} {
 }
 set ytail 4.0
 set yin 12.5
-set yout 20.4
-set yres 80.5
+set yout 21.8
+set yres 82.1
 set xres 30.5
 
 # tracks of the channels between the rows
@@ -82,19 +95,19 @@ set t(mid_pa) 9.3
 set t(inp) 16.0
 set t(inn) 16.6
 set t(tail2b) 17.4
-set t(outnb) 18.0
-set t(outpb) 18.6
-set t(mid_pc) 22.4
-set t(mid_nc) 23.0
-set t(outnc) 23.6
-set t(outpc) 24.2
+set t(shield1) 18.0
+set t(outn) 18.6
+set t(shield2) 19.2
+set t(outp) 19.8
+set t(shield3) 20.4
+set t(mid_pc) 23.8
+set t(mid_nc) 24.4
 
 # risers between the channels
 set r(tail2) 22.8
 set r(mid_n) 23.6
 set r(mid_p) 24.4
-set r(outn) 25.2
-set r(outp) 26.0
+set r(vcm) 10.5
 
 # tail row, gates at the bottom, with end dummies
 set tail {dummy M5 M6 M7 M8 dummy}
@@ -178,15 +191,19 @@ foreach k {0 5} {
 }
 
 # second pair wiring
+# Every drain runs down to the outn track, so that the drains of M3 and M4 have the same metal
+# and cross the same tracks, and each takes its via on its own track.
 for {set k 1} {$k < 5} {incr k} {
     set x $xc($k)
+    set xd [expr {$x + 0.395}]
     set y0 [expr {$yout - 1.155}]
     drop [expr {$x - 0.395}] $y0 $t(tail2b)
+    rect m1 [expr {$xd - 0.16}] [expr {$t(outn) - 0.16}] [expr {$xd + 0.16}] $y0
     if {[lindex $pair2 $k] eq "M3"} {
-        drop [expr {$x + 0.395}] $y0 $t(outnb)
+        via1 $xd $t(outn)
         drop $x [expr {$yout + 1.12}] $t(mid_pc)
     } else {
-        drop [expr {$x + 0.395}] $y0 $t(outpb)
+        via1 $xd $t(outp)
         drop $x [expr {$yout + 1.12}] $t(mid_nc)
     }
 }
@@ -198,10 +215,8 @@ foreach k {0 5} {
 
 # load wiring, vdd along the top heads
 rect m1 [expr {$xr(0) - 0.295}] [expr {$rtop - 0.3}] [expr {$xr(5) + 0.295}] [expr {$rtop + 0.3}]
-drop $xr(1) $rbottom $t(outnc)
 drop $xr(2) $rbottom $t(mid_nc)
 drop $xr(3) $rbottom $t(mid_pc)
-drop $xr(4) $rbottom $t(outpc)
 
 # tie each dummy load to vdd at both ends
 foreach k {0 5} {
@@ -220,27 +235,64 @@ track $t(mid_pa) [expr {$xc(2) - 0.3}] [expr {$r(mid_p) + 0.2}]
 track $t(inp) [expr {$xc(1) - 0.3}] [expr {$xc(4) + 0.3}]
 track $t(inn) [expr {$xc(2) - 0.3}] [expr {$xc(3) + 0.3}]
 track $t(tail2b) [expr {$xc(1) - 0.695}] [expr {$r(tail2) + 0.2}]
-track $t(outnb) [expr {$xc(1) + 0.095}] [expr {$r(outn) + 0.2}]
-track $t(outpb) [expr {$xc(2) + 0.095}] [expr {$r(outp) + 0.2}]
-track $t(mid_pc) [expr {$xc(1) - 0.3}] [expr {$xr(3) + 0.3}]
-track $t(mid_nc) [expr {$xc(2) - 0.3}] [expr {$xr(2) + 0.3}]
-track $t(outnc) [expr {$r(outn) - 0.2}] [expr {$xr(1) + 0.3}]
-track $t(outpc) [expr {$r(outp) - 0.2}] [expr {$xr(4) + 0.3}]
+
+# output tracks, each between two vss shields, over the same span
+# Both outputs run on to the far riser and both mid tracks cross both risers, so that outp and
+# outn see the same neighbours; the latch kicks both, and unequal capacitance turns the kick into offset.
+set xout1 [expr {$xc(1) - 0.8}]
+set xout2 [expr {$xr(4) + 0.35}]
+foreach net {shield1 outn shield2 outp shield3} {
+    track $t($net) $xout1 $xout2
+}
+foreach net {shield1 shield2 shield3} {
+    via1 21.45 $t($net)
+}
+track $t(mid_pc) [expr {$xc(1) - 0.3}] $xout2
+track $t(mid_nc) [expr {$xc(2) - 0.3}] $xout2
 
 # risers
 riser $r(tail2) $t(tail2a) $t(tail2b)
 riser $r(mid_n) $t(mid_na) $t(mid_nc)
 riser $r(mid_p) $t(mid_pa) $t(mid_pc)
-riser $r(outn) $t(outnb) $t(outnc)
-riser $r(outp) $t(outpb) $t(outpc)
+
+# output risers under the heads of R3 and R4, both from the outn track
+set yhead [expr {$rbottom - 0.7}]
+foreach {net k} {outn 1 outp 4} {
+    set x $xr($k)
+    rect m3 [expr {$x - 0.2}] [expr {$t(outn) - 0.2}] [expr {$x + 0.2}] [expr {$yhead + 0.2}]
+    via2 $x $t($net)
+    stack $x $yhead
+    rect m1 [expr {$x - 0.115}] $yhead [expr {$x + 0.115}] $rbottom
+}
+
+# vcm capacitors C1 and C2 left of the loads, bottom plates on inp, top plates on vss
+# The kit's capacitor has its top plate 0.73 um left of its origin.
+set wcap 24
+set lcap 30
+set xcap [expr {0.75 + 0.73 + $wcap / 2.0}]
+set ycap(C1) [expr {28.0 + $lcap / 2.0}]
+set ycap(C2) [expr {$ycap(C1) + $lcap + 2.0}]
+set xvss -2.0
+foreach name {C1 C2} {
+    device $name sky130::sky130_fd_pr__cap_mim_m3_1 $xcap $ycap($name) w $wcap l $lcap
+    via3 $xvss $ycap($name)
+    rect m4 [expr {$xvss - 0.25}] [expr {$ycap($name) - 1.0}] 1.35 [expr {$ycap($name) + 1.0}]
+}
+rect m3 [expr {$r(vcm) - 0.3}] $t(inp) [expr {$r(vcm) + 0.3}] [expr {$ycap(C2) - $lcap / 2.0}]
+via2 $r(vcm) $t(inp)
+
+# vss to the top plates, clear of the bottom plates, down to the left substrate tap
+rect m3 [expr {$xvss - 0.25}] 23.85 [expr {$xvss + 0.25}] $ycap(C2)
+rect m3 [expr {$xvss - 0.25}] 23.85 -0.65 24.35
+stack -0.65 24.1
 
 # ports
 pin vdd m1 $xr(2) [expr {$rtop - 0.3}] $xr(3) [expr {$rtop + 0.3}]
 pin vss m1 -0.8 2.0 -0.5 3.0
 pin inp m2 [expr {$xc(1) - 0.3}] [expr {$t(inp) - 0.15}] [expr {$xc(1) + 0.3}] [expr {$t(inp) + 0.15}]
 pin inn m2 [expr {$xc(2) - 0.3}] [expr {$t(inn) - 0.15}] [expr {$xc(2) + 0.3}] [expr {$t(inn) + 0.15}]
-pin outp m2 [expr {$r(outp) - 1.0}] [expr {$t(outpb) - 0.15}] [expr {$r(outp) - 0.4}] [expr {$t(outpb) + 0.15}]
-pin outn m2 [expr {$r(outn) - 1.0}] [expr {$t(outnb) - 0.15}] [expr {$r(outn) - 0.4}] [expr {$t(outnb) + 0.15}]
+pin outp m2 $xout1 [expr {$t(outp) - 0.15}] [expr {$xout1 + 0.6}] [expr {$t(outp) + 0.15}]
+pin outn m2 $xout1 [expr {$t(outn) - 0.15}] [expr {$xout1 + 0.6}] [expr {$t(outn) + 0.15}]
 pin vbn m2 [expr {$xc(1) - 0.3}] [expr {$t(vbn) - 0.15}] [expr {$xc(1) + 0.3}] [expr {$t(vbn) + 0.15}]
 
 # write the cell

@@ -14,6 +14,10 @@ T {W/L 20/1: offset sigma 1.5 mV,
 weak inversion leaves
 tail headroom} -170 -180 0 0 0.2 0.2 {}
 T {matches M1} 420 -180 0 0 0.2 0.2 {}
+T {2.9 pF on vcm, 1 kOhm at the pin:
+3 ns, and a tenth of the kick
+at each strobe} -190 -440 0 0 0.2 0.2 {}
+T {as C1} 0 -300 0 0 0.2 0.2 {}
 T {W/L 4/1: mirrors
 10 uA from vbn} 20 -20 0 0 0.2 0.2 {}
 T {second 10 uA unit} 310 20 0 0 0.2 0.2 {}
@@ -37,7 +41,11 @@ N -200 300 170 300 {lab=vss}
 N 170 300 290 300 {lab=vss}
 N 290 300 830 300 {lab=vss}
 N 830 300 950 300 {lab=vss}
-N -200 -200 60 -200 {lab=inp}
+N -200 -200 -120 -200 {lab=inp}
+N -120 -200 -40 -200 {lab=inp}
+N -40 -200 60 -200 {lab=inp}
+N -120 -270 -120 -200 {lab=inp}
+N -40 -270 -40 -200 {lab=inp}
 N 400 -200 520 -200 {lab=inn}
 N 100 -310 100 -290 {lab=mid_n}
 N 100 -290 100 -230 {lab=mid_n}
@@ -107,6 +115,10 @@ C {sky130_fd_pr/nfet_01v8.sym} 740 -200 0 0 {name=M3 L=0.5 W=4 nf=1 mult=1 ad="'
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -200 0 0 {name=M4 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 850 0 0 1 {name=M7 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 930 0 0 0 {name=M8 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -120 -300 0 0 {name=C1 model=cap_mim_m3_1 W=24 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -40 -300 0 0 {name=C2 model=cap_mim_m3_1 W=24 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} -120 -330 0 0 {name=l13 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -40 -330 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 80 -340 0 0 {name=l1 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 340 -340 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 -340 0 0 {name=l3 sig_type=std_logic lab=vss}
