@@ -103,6 +103,9 @@ let double_rdy = 0
 let wrong = 0
 let missing = 0
 let slowest = 0
+let zeros = 0
+let flips = 0
+let last = 0
 let k = 0
 while k < nstrobe
   let i0 = floor(k*per/dt) + 1
@@ -149,6 +152,20 @@ while k < nstrobe
       end
     end
   end
+
+  * count the decisions of the fine sweep
+  if k < 61
+    let one = c gt 0.9
+    if one < 0.5
+      let zeros = zeros + 1
+    end
+    if k > 0
+      if abs(one - last) > 0.5
+        let flips = flips + 1
+      end
+    end
+    let last = one
+  end
   let vdiff_mv = vdiff*1e3
   echo "strobe $&k input $&vdiff_mv mV, $&edges rdy edges, first after $&settle_ns ns, cmp $&c V"
   let k = k + 1
@@ -157,5 +174,11 @@ echo "double_rdy = $&double_rdy"
 echo "wrong = $&wrong"
 echo "missing = $&missing"
 echo "slowest_rdy_ns = $&slowest"
+
+* report the flip of the fine sweep, between its last 0 and its first 1
+* The threshold is exact only where fine_flips is 1.
+let threshold_mv = -3 + 0.1*zeros - 0.05
+echo "threshold_mv = $&threshold_mv"
+echo "fine_flips = $&flips"
 .endc
 .end
