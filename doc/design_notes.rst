@@ -162,6 +162,22 @@ rdy too close to cmp
 Preamplifier offset
    The first pair of W/L 10/0.5 gave 3.05 mV sigma. W/L 20/1 gives 1.46 mV (30 samples at tt).
 
+vcm held on the macro
+   The vcm pin is driven through 1 kOhm, which the datasheet allows, and the macro had nothing to
+   hold it. At each strobe the latch's kick reached vcm through the preamp's reference input and the
+   op-amp's + input, +0.49 mV at its peak and gone within 5 ns. Two MIM capacitors of 24 x 30 um (C1
+   and C2, 2.9 pF with 1440 um2 of top plate) now tie vcm to vss inside the preamp, in the free area
+   left of its load resistors. With the pin's 1 kOhm they give a time constant of 3 ns, which has
+   long settled by the next strobe, and they cut the kick to +0.044 mV, a tenth. These kicks come
+   from the converter deck that benches/latch_trace.py writes, run by hand at balance with a 0.05 ns
+   maximum step (tt, nominal devices, commits 535ed21 and f880f87). A vcm driven through 1 mOhm instead
+   moved the latch threshold by at most 0.14 mV before the capacitors (ff_hot) and 0.07 mV after, so
+   vcm's impedance was not the cause of the latch offset in the converter (see "Latch offset in the
+   converter" under "Error and noise model"). The extracted preamp keeps its rows at the five
+   corners: gain 38.3 to 85.1, common mode 0.44 to 0.58 V below vdd and bandwidth 49.4 to 68.9 MHz,
+   where the first stage's 58.2 MHz at tt was 60.9 MHz before (``signoff sim -j 2 signoff/isar.toml
+   preamp latch``, commit f880f87).
+
 DAC and trim DAC
 ----------------
 
@@ -207,6 +223,84 @@ Drawn latch offset of 15 mV
    the input pair, makes dn and dp an adjacent pair, and guards each core pair with a supply track.
    The drawn latch flips between +0.3 and +0.6 mV at the five corners, so any change to
    layout/latch.tcl must be followed by ``signoff run signoff/latch.toml``.
+
+Unequal preamp outputs
+   The first preamp layout ran outn and outp on stacked tracks of different lengths, and outn beside
+   the tail2 track for about 17 um, so outn carried 1.5 fF more wiring capacitance than outp, nearly
+   all of it to tail2. The latch kicks both outputs by about 0.2 V at each strobe, and the unequal
+   capacitance turned the kick into a latch offset of +5.8 to +9.1 mV in the converter (see "Latch
+   offset in the converter" under "Error and noise model"). The outputs now run on two tracks of the
+   same span between three vss shields. Every drain of the second pair runs down to the outn track
+   in the same metal and takes its via on its own track, so the drains of M3 and M4 cross the same
+   tracks. Each output rises to its load on an m3 riser of the same length under the head of R3 or R4,
+   and both mid tracks run on across both risers. The extracted capacitance of the outputs, in fF,
+   from ``signoff run signoff/preamp.toml`` (its netlists/preamp.spice) on commits 535ed21 (before)
+   and f880f87 (after):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - To
+        - outn before
+        - outp before
+        - outn after
+        - outp after
+      * - total
+        - 7.91
+        - 6.42
+        - 9.23
+        - 9.25
+      * - the other output
+        - 2.32
+        - 2.32
+        - 0.46
+        - 0.46
+      * - tail2
+        - 2.25
+        - 0.71
+        - 0.89
+        - 0.98
+      * - vss
+        - 1.48
+        - 1.87
+        - 6.61
+        - 6.65
+      * - vdd
+        - 0.31
+        - 0.34
+        - 0.31
+        - 0.31
+      * - mid_n
+        - 0.83
+        - 0.38
+        - 0.48
+        - 0.27
+      * - mid_p
+        - 0.69
+        - 0.78
+        - 0.37
+        - 0.45
+      * - inp
+        - 0.02
+        - 0.00
+        - 0.10
+        - 0.12
+      * - inn
+        - 0.01
+        - 0.02
+        - 0.00
+        - 0.02
+
+   The mirror image of outn to mid_n is outp to mid_p. The pairs that still differ (tail2, and outn
+   to mid_p against outp to mid_n) moved the latch threshold by less than 0.1 mV in the trace. The
+   cell is now 36.3 x 137.8 um (35.1 x 136.2 um before) with 239 fF of wiring capacitance (69 fF
+   before), 161 fF of which lies between the vcm capacitors' bottom plates and vss.
+
+MIM spacing in the preamp
+   The first placement of the vcm capacitors ran their vss strap 1.15 um from the top plates and
+   0.95 um from the bottom plates, and both DRC decks refused it (capm.11 asks for 1.34 um from a top
+   plate to other metal 3, capm.2b_a for 1.2 um from a bottom plate). The strap now runs 2 um left of
+   the substrate tap column, 2.5 um from the top plates.
 
 Extracted latch delay
    The extracted latch took 4.31 ns from the clk pin to rdy at ss_cold (2.12 ns on the schematic)
@@ -312,6 +406,174 @@ Latch offset in the converter
    +0.3 and +0.6 mV (a schematic run of sample 1 gave -6.3 mV). Referred to the input through the
    preamp gain and Rf it is below 20 nA, and the production trim removes it with the rest. Its cause,
    most likely the latch's kickback into the preamp's resistive loads, was not traced further.
+
+   A reduced deck, ``benches/latch_trace.py`` (run by hand, not a sign-off testbench), traced it. It
+   reads a sample folder of the model testbench under ``signoff sim`` (its header and its cells'
+   netlist with the extracted front end), builds the model's core deck with the same current source
+   across the preamp outputs, balances the preamp at mid-scale, and bisects the flip to 0.1 mV in one
+   pipe-mode session, as the model does. It reads the latch input from the transient 2 ns before each
+   clock edge and from an operating point at the flip. ngspice starts with ``ngbehavior=hsa`` there,
+   so that a sample is signoff's draw (see "Mismatch draw changes with the ngspice start-up file"),
+   and ``--nominal`` switches mismatch off. Each variant changes one thing against the converter:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Variant
+        - Change against the converter
+      * - converter
+        - none; the latch is flipped by the current across the preamp outputs
+      * - fine_step
+        - a maximum step of 1 ns instead of 5 ns
+      * - vcm_stiff
+        - the vcm pin driven through 1 mOhm instead of 1 kOhm
+      * - bench_drive
+        - the latch inputs cut from the preamp and driven as in the latch testbench, through the
+          preamp's load resistor and 10 fF from sources at the preamp's output common mode
+      * - no_kickback
+        - the same network driven from copies of the preamp outputs, so the latch's kick does not
+          reach the preamp
+      * - outputs_mirrored
+        - each wiring capacitor of the preamp outputs averaged with its mirror image
+      * - preamp_mirrored, preamp_unwired
+        - every wiring capacitor of the preamp averaged with its mirror image, or none at all
+      * - rejoined
+        - the latch inputs cut from the preamp and joined again by 1 mOhm
+
+   The runs were ``signoff sim -j 2 signoff/isar.toml model --out DIR`` on commit 535ed21 (before the
+   fix) and f880f87 (after), then ``python3 benches/latch_trace.py DIR/spec/model/CORNER_sample_N
+   --out TRACE --variants ...`` with and without ``--nominal`` at each corner, with the script of
+   commit fc171dd.
+
+   The measurement itself was sound. The operating point and the transient just before the strobe
+   agreed within 0.003 mV at every corner and sample, because the latch inputs draw no current at DC
+   and the kick has died out within 20 ns. A 1 ns maximum step moved the flip by 0.08 mV, and
+   rejoined gave the converter's figure exactly (tt, sample 1), so cutting the latch from the
+   preamp leaves the mismatch draw alone. bench_drive reproduced the latch testbench within 0.16 mV
+   at every corner (the testbench steps by 0.1 mV), so the clock buffer and the supplies, which are
+   the same in both decks, played no part. no_kickback and outputs_mirrored each brought the
+   converter to within 0.1 mV of bench_drive, preamp_mirrored and preamp_unwired both gave +0.34 mV
+   at tt, and vcm_stiff moved it by at most 0.14 mV.
+
+   The mechanism is the latch's kick at the strobe into preamp outputs of unequal capacitance. When
+   clk rises, the precharge switches turn off and the tail switch turns on, and through the input
+   pair's gate capacitance the latch lifts both of its inputs by about 0.24 V within 0.6 ns and then
+   pulls them 0.12 V below their level at 1 ns (tt, nominal). The outputs recover through their
+   50 kOhm loads within a few ns, so no operating point sees the kick, but the latch decides inside
+   it. outn carried 1.5 fF more than outp, so pre_n was kicked 15 mV less than pre_p at the first
+   peak, and the threshold moved positive. The latch testbench drives both inputs through equal
+   networks and sees none of it. Its size with nominal devices, in mV at the latch input, and in nA
+   at the converter input through the preamp gain and Rf of the model's sample 1:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Latch testbench
+        - Converter before
+        - bench_drive
+        - Gap before
+        - Gap before at the input
+        - Converter after
+      * - tt
+        - +0.45
+        - +7.76
+        - +0.43
+        - +7.33
+        - 3.0 nA
+        - +0.49
+      * - ss_cold
+        - +0.35
+        - +6.15
+        - +0.35
+        - +5.80
+        - 1.7 nA
+        - +0.37
+      * - ss_hot_lowrc
+        - +0.35
+        - +7.39
+        - +0.51
+        - +6.88
+        - 5.7 nA
+        - +0.50
+      * - ss_hot_highrc
+        - +0.45
+        - +6.20
+        - +0.35
+        - +5.85
+        - 2.1 nA
+        - +0.39
+      * - ff_hot
+        - +0.55
+        - +9.71
+        - +0.59
+        - +9.12
+        - 6.5 nA
+        - +0.52
+
+   The latch testbench's threshold is its new figure threshold_mv, the middle of the 0.1 mV step at
+   which its fine sweep flips (``signoff sim -j 2 signoff/isar.toml preamp latch``, commit bfbfd0b).
+   With the outputs mirrored about their shields ("Unequal preamp outputs" under "Layout") the latch
+   in the converter flips within 0.15 mV of the latch testbench at every corner.
+
+   The rest of the +18.5 to +28 mV was the latch's own mismatch, which the latch testbench cannot
+   show because it runs without mismatch. In sample 1 before the fix, bench_drive flipped at +12.9 to
+   +13.9 mV and the converter at +19.8 to +22.4 mV, against +19.7 to +22.5 mV from the model; the gap
+   was 0.15 to 0.31 mV larger than in the nominal runs. After the fix, the converter flips within 0.1 mV of
+   bench_drive in both samples at every corner, which makes the model's latch term the latch's own
+   offset, mismatch included:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Sample 1 converter
+        - Sample 1 bench_drive
+        - Sample 1 model
+        - Sample 2 converter
+        - Sample 2 bench_drive
+        - Sample 2 model
+      * - tt
+        - +1.56
+        - +1.60
+        - +1.67
+        - -14.08
+        - -14.02
+        - -13.97
+      * - ss_cold
+        - +2.09
+        - +2.07
+        - +1.97
+        - -14.35
+        - -14.34
+        - -14.39
+      * - ss_hot_lowrc
+        - +1.50
+        - +1.60
+        - +1.60
+        - -14.22
+        - -14.26
+        - -14.32
+      * - ss_hot_highrc
+        - +2.00
+        - +1.99
+        - +2.05
+        - -15.00
+        - -15.04
+        - -14.96
+      * - ff_hot
+        - +0.89
+        - +0.98
+        - +0.86
+        - -14.12
+        - -14.10
+        - -14.15
+
+   The model's figures are vos_latch_mv of its runs, bisected to 0.5 mV. The preamp's new devices
+   change the mismatch draw of every cell after it in the netlist, so sample 1 of the latch is another
+   draw after the fix (bench_drive at tt went from +13.4 to +1.6 mV): compare samples only within
+   one netlist. Sample 2's -14.3 mV at ss_hot_lowrc is about 12 nA at the converter input. Each
+   variant of the trace costs 23 to 36 CPU-s, and the runs above took 34 CPU minutes.
 
 Trim scan against noise
    The model's comparator noise of 10.7 to 11.7 nA rms at code 128 is about a third of a trim step
