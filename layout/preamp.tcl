@@ -237,8 +237,9 @@ track $t(inn) [expr {$xc(2) - 0.3}] [expr {$xc(3) + 0.3}]
 track $t(tail2b) [expr {$xc(1) - 0.695}] [expr {$r(tail2) + 0.2}]
 
 # output tracks, each between two vss shields, over the same span
-# Both outputs run on to the far riser and both mid tracks cross both risers, so that outp and
-# outn see the same neighbours; the latch kicks both, and unequal capacitance turns the kick into offset.
+# Both outputs run on to the far riser, and both mid tracks cross both risers, so that outp and
+# outn see the same neighbours. The latch kicks both outputs at every strobe, and unequal
+# capacitance would turn the kick into offset.
 set xout1 [expr {$xc(1) - 0.8}]
 set xout2 [expr {$xr(4) + 0.35}]
 foreach net {shield1 outn shield2 outp shield3} {
