@@ -4,7 +4,7 @@ DAC array and trim DAC static bench
 
 * Supply, reference and summing node
 vsupply vdd 0 {vdd}
-iref vdd iref 2u
+iref vdd iref 8u
 vsum sum 0 0.9
 
 * Code levels
@@ -62,7 +62,7 @@ let code127_ua = i_code127 * 1e6
 let code128_ua = i_code128 * 1e6
 let code255_ua = i_code255 * 1e6
 let zero_code_na = i_code0 * 1e9
-let gain_error_pct = (i_code255 / (255 * 2u / 8) - 1) * 100
+let gain_error_pct = (i_code255 / (255 * 8u / 32) - 1) * 100
 echo "code1_ua = $&code1_ua"
 echo "code127_ua = $&code127_ua"
 echo "code128_ua = $&code128_ua"

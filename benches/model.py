@@ -17,7 +17,7 @@ from isar.model import (INSTANCE_SEED, LINEARITY_INSTANCES, MID_CODE, POST_TRIM_
 from isar.transition import MID_SCALE_UA, TransitionError, bisect_transition
 from isar.trim import TRIM_STEP_UA
 
-IREF_UA = 2.0
+IREF_UA = 8.0
 PROBES = ("v(iin)", "v(vcm)", "v(return)", "v(xcore.tia_out)", "v(xcore.pre_p)", "v(xcore.pre_n)")
 OPAMP_IN = "v(iin)-v(vcm)"
 RESIDUE = "v(iin)-v(xcore.tia_out)"

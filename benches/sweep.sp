@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vcmsrc vcmsrc 0 0.9
 rcm vcmsrc vcm 1k
-iref vdd iref 2u
+iref vdd iref 8u
 ibias vdd ibias 10u
 
 * sense current source

@@ -99,7 +99,7 @@ class Tester:
             "vss vss 0 0",
             "vcmsrc vcmsrc 0 0.9",
             "rcm vcmsrc vcm 1k",
-            "iref vdd iref 2u",
+            "iref vdd iref 8u",
             "ibias vdd ibias 10u",
             "vreturn return 0 0.9",
             f"isense return iin {sense}",

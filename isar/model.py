@@ -18,7 +18,8 @@ MID_CODE = 1 << (BITS - 1)
 TRIM_BITS = 5
 TRIM_UNITS = (1, 2, 4, 8, 16)
 SOURCE_KOHM = 1000.0
-REFERENCE_UNITS = 8
+REFERENCE_UNITS = 32
+TRIM_REFERENCE_UNITS = 8
 POST_TRIM_LIMIT_NA = 62.5
 
 DENSITY_PER_LSB = 64
@@ -199,7 +200,7 @@ class Model:
         return self.threshold_ua(0, trim_code) + self.dac_table_ua
 
     def full_scale_gain(self):
-        """Unit current against its share of iref, which 8 parallel reference units carry."""
+        """Unit current against its share of iref, which the parallel reference units carry."""
         p = self.parameters
         return p.unit_ua * REFERENCE_UNITS / p.iref_ua
 
@@ -252,7 +253,7 @@ class Model:
         step, _ = trim_statistics(p.trim_step_ua)
         sink = p.trim_step_ua[4] - p.trim_zero_ua
         trim_units = 1 + p.trim_sigma_pct / 100 * rng.standard_normal(sum(TRIM_UNITS))
-        trim_reference = 1 + p.trim_sigma_pct / 100 * rng.standard_normal(REFERENCE_UNITS)
+        trim_reference = 1 + p.trim_sigma_pct / 100 * rng.standard_normal(TRIM_REFERENCE_UNITS)
         trim_edges = np.cumsum((0,) + TRIM_UNITS)
         steps = step / trim_reference.mean() * np.add.reduceat(trim_units, trim_edges[:-1])
         changed = dict(asdict(p), bit_ua=tuple(bits), trim_step_ua=tuple(steps), trim_zero_ua=steps[4] - sink)

@@ -4,11 +4,11 @@ import sys
 from pathlib import Path
 
 BITS = 8
-REFERENCE_UNITS = 8
+REFERENCE_UNITS = 32
 
 CASCODE_UNIT_W, CASCODE_L = 0.7, 2.5
 SWITCH_UNIT_W, SWITCH_L = 0.84, 0.15
-BIAS_RES_W, BIAS_RES_L = 0.35, 185
+BIAS_RES_W, BIAS_RES_L = 0.35, 45.65
 
 JUNCTIONS = ("ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' "
              "pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' "
@@ -38,7 +38,8 @@ def netlist():
         "",
         "* Bias from iref",
         "* The iref pin is also the cascode gate line, so trim_dac takes its vcasc from the iref net.",
-        "* The resistor drop sets the unit drain voltage to about 0.3 V.",
+        f"* The resistor carries the whole reference current of {REFERENCE_UNITS} x 250 nA, and its drop",
+        "* sets the unit drain voltage to about 0.3 V.",
         f"XRBIAS iref vbn vss sky130_fd_pr__res_high_po W={BIAS_RES_W} L={BIAS_RES_L} mult=1 m=1",
         nfet("MCREF", "vbn", "iref", "ref_top", round(CASCODE_UNIT_W * REFERENCE_UNITS, 3), CASCODE_L),
         "C_vbn vbn vss 20f $ estimated wire load",
@@ -46,9 +47,13 @@ def netlist():
         "C_ref_top ref_top vss 10f $ estimated wire load",
         "",
         "* Reference of unit devices",
-        "* Eight parallel units replace the 32 strings of 4, because the kit's models give a stacked",
-        "* string 4 to 8 % more current than a quarter unit, varying with gate voltage.",
+        "* Parallel units, because the kit's models give a stacked string 4 to 8 % more current than",
+        f"* its share, varying with gate voltage. The {REFERENCE_UNITS} units average the reference's mismatch",
+        "* to about 0.1 % of full scale and give the gate line a time constant of about 1 us.",
     ]
+    # Dummy units, which the layout adds around the array, tie gate, drain and source to vss, so
+    # that they add no gate capacitance to vbn and no current to any bit.
+    lines += ["* Dummy units of the layout have gate, drain and source on vss, off the vbn line."]
     for index in range(REFERENCE_UNITS):
         lines.append(f"XREF{index} ref_top vbn vss dac_unit")
 
