@@ -7,7 +7,11 @@ vcmsrc vcmsrc 0 0.9
 rcm vcmsrc vcm 1k
 ibias vdd ibias 10u
 
-xbias vdd vss vcm ibias vbn vgn vgp bias
+xbias vdd vss vcm ibias vbn vgn vgp dac_vbn bias
+
+* DAC gate line, held by one diode-connected unit at its share of iref as the DAC reference holds it
+idacref vdd dac_vbn 250n
+xdacref dac_vbn dac_vbn vss dac_unit
 
 * transimpedance stage on vgn and vgp, closed through the summing node as in the converter
 xtia vdd vss vcm sum sum out vbn vgn vgp tia

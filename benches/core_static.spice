@@ -2,7 +2,7 @@
 .include ../spice/dac_array.spice
 .subckt core_static vdd vss vcm sum inm iref ibias tia_out
 + b7 b6 b5 b4 b3 b2 b1 b0 b7_n b6_n b5_n b4_n b3_n b2_n b1_n b0_n
-xbias vdd vss vcm ibias vbn vgn vgp bias
+xbias vdd vss vcm ibias vbn vgn vgp dac_vbn bias
 xtia vdd vss vcm inm sum tia_out vbn vgn vgp tia
 xpreamp vdd vss vcm tia_out pre_p pre_n vbn preamp
 xlatch vdd vss vss pre_p pre_n cmp rdy latch

@@ -2,9 +2,11 @@ DAC array and trim DAC static bench
 
 .include $ROOT/spice/dac_array.spice
 
-* Supply, reference and summing node
+* Supply, references and summing node
 vsupply vdd 0 {vdd}
 iref vdd iref 8u
+ibias vdd ibias 10u
+vcm vcm 0 0.9
 vsum sum 0 0.9
 
 * Code levels
@@ -43,6 +45,13 @@ bt0n t0_n 0 v = v(vdd) - v(t0)
 * Devices under test
 xdac vdd 0 sum iref b7 b6 b5 b4 b3 b2 b1 b0 b7_n b6_n b5_n b4_n b3_n b2_n b1_n b0_n vbn dac_array
 xtrim vdd 0 sum t4 t3 t2 t1 t0 t4_n t3_n t2_n t1_n t0_n vbn iref trim_dac
+
+* Bias cell with the gate line's start-up aid, and a probe of the aid's current into the line
+xbias vdd 0 vcm ibias tia_vbn vgn vgp aid_vbn bias
+vaid aid_vbn vbn 0
+
+* Gate line impedance
+iline 0 vbn dc 0 ac 0
 
 .control
 set num_threads=1
@@ -89,6 +98,28 @@ let unit_drain_v = v(xdac.units7)
 let cascode_drain_v = v(xdac.cascode7)
 echo "unit_drain_v = $&unit_drain_v"
 echo "cascode_drain_v = $&cascode_drain_v"
+echo "vbn_v = $&v(vbn)"
+echo "iref_v = $&v(iref)"
+
+* The start-up aid must be off once the line is up.
+let aid_na = i(vaid) * 1e9
+let aid_abs_na = abs(aid_na)
+echo "aid_current_na = $&aid_na"
+echo "aid_abs_na = $&aid_abs_na"
+
+echo "dac: gate line impedance"
+alter @iline[acmag] = 1
+ac dec 10 1k 10meg
+let admittance = 1 / v(vbn)
+let freq = real(frequency)
+let n = length(freq)
+let line_gm_us = real(admittance[0]) * 1e6
+let line_cap_pf = imag(admittance[n-1]) / (2 * pi * freq[n-1]) * 1e12
+let line_tau_us = line_cap_pf / line_gm_us
+echo "line_gm_us = $&line_gm_us"
+echo "line_cap_pf = $&line_cap_pf"
+echo "line_tau_us = $&line_tau_us"
+alter @iline[acmag] = 0
 
 echo "dac: sweeping the trim code"
 alter vcode dc = 0

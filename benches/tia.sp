@@ -9,7 +9,12 @@ vbias vdd vdd_bias 0
 vref vcm 0 0.9
 ibias vdd_bias ibias 10u
 
-xbias vdd_bias 0 vcm ibias vbn vgn vgp bias
+xbias vdd_bias 0 vcm ibias vbn vgn vgp dac_vbn bias
+
+* DAC gate line, held by one diode-connected unit at its share of iref as the DAC reference holds it
+idacref vdd dac_vbn 250n
+xdacref dac_vbn dac_vbn 0 dac_unit
+
 xtia vdd_tia 0 vcm inm sum out vbn vgn vgp tia
 
 * bench source, 1 MOhm || 2 pF returned to vcm

@@ -5,7 +5,7 @@
 
 * front end
 * The op-amp input and the feedback network are one net here, the summing node iin.
-xbias vdd vss vcm ibias vbn vgn vgp bias
+xbias vdd vss vcm ibias vbn vgn vgp dac_vbn bias
 xtia vdd vss vcm iin iin tia_out vbn vgn vgp tia
 xpreamp vdd vss vcm tia_out pre_p pre_n vbn preamp
 xlatch vdd vss clk_buf pre_p pre_n cmp rdy latch

@@ -311,3 +311,61 @@ C {capa.sym} 0 680 0 0 {name=C4 m=1 value=5f footprint=1206 device="ceramic capa
 C {lab_pin.sym} 0 650 3 0 {name=l25 sig_type=std_logic lab=vbp}
 N 0 710 0 730 {lab=vss}
 C {lab_pin.sym} 0 730 0 0 {name=l26 sig_type=std_logic lab=vss}
+T {DAC gate line start-up} 2400 -560 0 0 0.3 0.3 {}
+C {iopin.sym} 2960 100 0 0 {name=p8 lab=dac_vbn}
+N 2100 -400 2500 -400 {lab=vdd}
+N 2500 -400 2800 -400 {lab=vdd}
+N 2040 -460 2440 -460 {lab=vbp}
+N 2440 -460 2740 -460 {lab=vbp}
+C {sky130_fd_pr/pfet_01v8.sym} 2480 -300 0 0 {name=M24 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W/L 1/8: about 190 nA, below the 250 nA
+of a unit at every corner, so the kick
+ends some 20 mV short of the final line} 2240 -260 0 0 0.2 0.2 {}
+N 2500 -330 2500 -400 {lab=vdd}
+N 2500 -300 2520 -300 {lab=vdd}
+N 2520 -300 2520 -330 {lab=vdd}
+N 2520 -330 2500 -330 {lab=vdd}
+N 2460 -300 2440 -300 {lab=vbp}
+N 2440 -300 2440 -460 {lab=vbp}
+N 2500 -270 2500 -200 {lab=det}
+N 2500 -200 2500 -130 {lab=det}
+N 2500 -200 2600 -200 {lab=det}
+N 2600 -200 2700 -200 {lab=det}
+C {lab_wire.sym} 2600 -200 0 0 {name=l28 sig_type=std_logic lab=det}
+N 2700 -200 2700 -100 {lab=det}
+N 2700 -100 2760 -100 {lab=det}
+C {sky130_fd_pr/nfet_01v8.sym} 2480 -100 0 0 {name=M25 L=19 W=4.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W/L 4.2/19: a DAC unit on the
+line, so the threshold tracks
+the units over corners} 2240 -60 0 0 0.2 0.2 {}
+N 2500 -100 2520 -100 {lab=vss}
+C {lab_pin.sym} 2520 -100 2 0 {name=l29 sig_type=std_logic lab=vss}
+N 2500 -70 2500 -20 {lab=vss}
+C {lab_pin.sym} 2500 -20 0 0 {name=l30 sig_type=std_logic lab=vss}
+N 2460 -100 2420 -100 {lab=dac_vbn}
+N 2420 -100 2420 100 {lab=dac_vbn}
+N 2420 100 2800 100 {lab=dac_vbn}
+N 2800 100 2960 100 {lab=dac_vbn}
+C {capa.sym} 2600 -170 0 0 {name=C5 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+N 2600 -140 2600 -120 {lab=vss}
+C {lab_pin.sym} 2600 -120 0 0 {name=l31 sig_type=std_logic lab=vss}
+T {estimated wire load} 2620 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2780 -300 0 0 {name=M26 L=1 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W/L 32/1: kick of about 37 uA,
+eight times the vbp reference} 2860 -320 0 0 0.2 0.2 {}
+N 2800 -330 2800 -400 {lab=vdd}
+N 2800 -300 2820 -300 {lab=vdd}
+N 2820 -300 2820 -330 {lab=vdd}
+N 2820 -330 2800 -330 {lab=vdd}
+N 2760 -300 2740 -300 {lab=vbp}
+N 2740 -300 2740 -460 {lab=vbp}
+N 2800 -270 2800 -200 {lab=kick}
+N 2800 -200 2800 -130 {lab=kick}
+C {lab_wire.sym} 2800 -200 0 0 {name=l32 sig_type=std_logic lab=kick}
+C {sky130_fd_pr/nfet_01v8.sym} 2780 -100 0 0 {name=M27 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W/L 2/1: switch, its gate at vss
+once the line is up, so no current
+flows into dac_vbn} 2860 -120 0 0 0.2 0.2 {}
+N 2800 -100 2820 -100 {lab=vss}
+C {lab_pin.sym} 2820 -100 2 0 {name=l33 sig_type=std_logic lab=vss}
+N 2800 -70 2800 100 {lab=dac_vbn}
