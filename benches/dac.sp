@@ -46,9 +46,9 @@ bt0n t0_n 0 v = v(vdd) - v(t0)
 xdac vdd 0 sum iref b7 b6 b5 b4 b3 b2 b1 b0 b7_n b6_n b5_n b4_n b3_n b2_n b1_n b0_n vbn dac_array
 xtrim vdd 0 sum t4 t3 t2 t1 t0 t4_n t3_n t2_n t1_n t0_n vbn iref trim_dac
 
-* Bias cell with the gate line's start-up aid, and a probe of the aid's current into the line
-xbias vdd 0 vcm ibias tia_vbn vgn vgp aid_vbn bias
-vaid aid_vbn vbn 0
+* Bias cell with the gate line's start-up kick, and a probe of the kick's current into the line
+xbias vdd 0 vcm ibias tia_vbn vgn vgp kick_vbn bias
+vkick kick_vbn vbn 0
 
 * Gate line impedance
 iline 0 vbn dc 0 ac 0
@@ -101,11 +101,11 @@ echo "cascode_drain_v = $&cascode_drain_v"
 echo "vbn_v = $&v(vbn)"
 echo "iref_v = $&v(iref)"
 
-* The start-up aid must be off once the line is up.
-let aid_na = i(vaid) * 1e9
-let aid_abs_na = abs(aid_na)
-echo "aid_current_na = $&aid_na"
-echo "aid_abs_na = $&aid_abs_na"
+* The start-up kick must be off once the line is up.
+let kick_na = i(vkick) * 1e9
+let kick_abs_na = abs(kick_na)
+echo "kick_current_na = $&kick_na"
+echo "kick_abs_na = $&kick_abs_na"
 
 echo "dac: gate line impedance"
 alter @iline[acmag] = 1

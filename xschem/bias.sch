@@ -318,9 +318,9 @@ N 2500 -400 2800 -400 {lab=vdd}
 N 2040 -460 2440 -460 {lab=vbp}
 N 2440 -460 2740 -460 {lab=vbp}
 C {sky130_fd_pr/pfet_01v8.sym} 2480 -300 0 0 {name=M24 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W/L 1/8: about 190 nA, below the 250 nA
-of a unit at every corner, so the kick
-ends some 20 mV short of the final line} 2240 -260 0 0 0.2 0.2 {}
+T {W/L 1/8: 177 to 211 nA over the corners,
+below the 250 nA of a unit, so the kick
+stops 12 to 20 mV short of the final line} 2240 -260 0 0 0.2 0.2 {}
 N 2500 -330 2500 -400 {lab=vdd}
 N 2500 -300 2520 -300 {lab=vdd}
 N 2520 -300 2520 -330 {lab=vdd}
@@ -351,8 +351,8 @@ N 2600 -140 2600 -120 {lab=vss}
 C {lab_pin.sym} 2600 -120 0 0 {name=l31 sig_type=std_logic lab=vss}
 T {estimated wire load} 2620 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2780 -300 0 0 {name=M26 L=1 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W/L 32/1: kick of about 37 uA,
-eight times the vbp reference} 2860 -320 0 0 0.2 0.2 {}
+T {W/L 32/1: a kick of about 30 uA charges
+the 120 pF line in about 2 us} 2860 -320 0 0 0.2 0.2 {}
 N 2800 -330 2800 -400 {lab=vdd}
 N 2800 -300 2820 -300 {lab=vdd}
 N 2820 -300 2820 -330 {lab=vdd}
@@ -363,7 +363,7 @@ N 2800 -270 2800 -200 {lab=kick}
 N 2800 -200 2800 -130 {lab=kick}
 C {lab_wire.sym} 2800 -200 0 0 {name=l32 sig_type=std_logic lab=kick}
 C {sky130_fd_pr/nfet_01v8.sym} 2780 -100 0 0 {name=M27 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W/L 2/1: switch, its gate at vss
+T {W/L 2/1: switch, its gate near vss
 once the line is up, so no current
 flows into dac_vbn} 2860 -120 0 0 0.2 0.2 {}
 N 2800 -100 2820 -100 {lab=vss}
