@@ -193,6 +193,202 @@ Unit drains too low
    With a cascode of L = 1.2 um the unit drains sat at 0.20 V at ss_hot_lowrc and the gain error rose
    to 0.09 %. A cascode of L = 2.5 um and a longer bias resistor put them at 0.27 to 0.35 V.
 
+Gate line started over tens of microseconds
+   The unit gate line, dac_vbn, carries the gates of the 287 units of the array and its reference,
+   three trim DAC units and the start-up detector. Its admittance at 10 MHz in the DAC testbench gives
+   106 to 118 pF over the corners, against about 130 pF from 290 gates of 4.2/19 um at two thirds of
+   8.5 fF/um2. With eight reference units the 2 uA of iref alone charged it, and then held it with a
+   time constant of about 3 us. The power-up testbench on commit 535ed21 (eight units, iref 2 uA,
+   ``signoff sim signoff/isar.toml startup --corner tt``) gave every one of its seven codes as 255, and
+   the start-up row failed with 1000 us, its figure for no settled run of conversions:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Time after t0
+        - 0
+        - 1 us
+        - 2 us
+        - 4 us
+        - 8 us
+        - 18 us
+      * - dac_vbn, eight units, no kick (commit 535ed21)
+        - 0.045 V
+        - 0.090 V
+        - 0.134 V
+        - 0.217 V
+        - 0.356 V
+        - 0.554 V
+      * - dac_vbn, 32 units and kick (commit 68af8af)
+        - 0.434 V
+        - 0.622 V
+        - 0.618 V
+        - 0.617 V
+        - 0.6166 V
+        - 0.6166 V
+
+   Two changes fix it. The reference has 32 parallel units on an 8 uA iref, so the line's own
+   conductance is 111 to 141 uS and its time constant 0.84 to 1.02 us (DAC testbench, five corners).
+   The bias cell drives a start-up kick into the line, and nothing of it stays on:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Device
+        - W/L
+        - Purpose
+      * - M24, pfet on vbp
+        - 1/8
+        - detector current, 177 to 211 nA over the corners, below the 250 nA of a unit
+      * - M25, nfet on dac_vbn
+        - 4.2/19
+        - detector, a DAC unit, so the threshold follows the units over the corners
+      * - M26, pfet on vbp
+        - 32/1
+        - kick of about 30 uA, which charges the line in about 2 us
+      * - M27, nfet
+        - 2/1
+        - switch from M26 into dac_vbn, its gate on the detector's drain (det)
+
+   While a unit on the line would carry less than the detector current, det is high and the kick
+   flows. Once it would carry more, det falls to about 60 mV and the switch's gate sits 0.5 V below its
+   source, which is on the line. The reference then settles the line alone, and the kick's current
+   into the line is -0.6 pA at tt and -8.3 pA at the hot corners (``signoff sim signoff/isar.toml dac``,
+   five corners, commit 68af8af); own row dac_startup_kick_off holds it below 0.1 nA. The detector
+   draws its 177 to 211 nA at all times. A loop that drives the reference's gates from its drain was
+   not built: the kick meets the start-up row with about 4 us to spare, puts nothing between the
+   reference's gate and the units' gates and needs no compensation, where the loop would need a
+   compensation capacitor of tens of picofarads, its own phase-margin row and a share of the noise.
+   Dummy units, which the layout adds, must tie gate, drain and source to vss, so that they add no
+   gate capacitance to the line.
+
+   The start-up time in the power-up testbench (``signoff sim signoff/isar.toml startup``, five
+   corners, commit 68af8af) and where the line stood one microsecond after t0:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Start-up time
+        - dac_vbn at t0 + 1 us, from its final value
+        - Line within 0.3 mV after t0
+      * - tt
+        - 5.99 us (second conversion)
+        - +5.8 mV
+        - 3.60 us
+      * - ss_cold
+        - 5.89 us (second conversion)
+        - -6.6 mV
+        - 3.66 us
+      * - ss_hot_lowrc
+        - 3.39 us (first conversion)
+        - +0.7 mV
+        - 1.74 us
+      * - ss_hot_highrc
+        - 3.39 us (first conversion)
+        - +0.05 mV
+        - 0.51 us
+      * - ff_hot
+        - 5.83 us (second conversion)
+        - +15.5 mV
+        - 6.11 us
+
+   The start-up row runs at ss_cold and ff_hot, where the line lands furthest below and above its
+   final value. At ff_hot the second conversion read 249 for 250.5 LSB, 1 LSB from ideal, so a little
+   more overshoot there would move the figure to the third conversion, 8.3 us, still within the
+   10 us of the row.
+
+Start-up kick overshoots
+   The switch opens about 160 ns after the line passes the detector's threshold (tt), because det
+   moves only with the small difference between the detector's two currents, while the kick raises
+   the line by about 0.2 mV per ns. The line therefore lands up to 15.5 mV above its final value (ff_hot, where
+   the kick is strongest and the threshold closest), and the first conversion after reset is wrong at
+   tt, ss_cold and ff_hot. Two other forms were tried in a reduced deck of the DAC array and the bias
+   cell, at tt, ss_cold, ss_hot_lowrc and ff_hot. An inverter pair between det and a stronger switch
+   overshot by 11 to 14 mV at all four, because the kit's PMOS threshold of about 1 V puts the inverter's switching point
+   low, so det still had to fall by about 1 V. A smaller switch (W/L 0.5/0.5) lightened det but starved
+   the kick at 1.71 V, and left the line 19 to 27 mV low one microsecond after t0 at ss_cold and
+   ss_hot_lowrc. The drawn form lands between 6.6 mV below and 15.5 mV above.
+
+Reference mismatch left a gain error after trim
+   With 0.6 % unit sigma, eight reference units set the full-scale gain to 0.21 % sigma, about 67 nA
+   at full scale after the mid-scale trim, and the pins leave no room for a gain trim. Thirty-two units
+   give 0.11 % sigma, about 34 nA (0.4 LSB at 3 sigma). The model's gain error for seed 7 at tt
+   (``python3 benches/model.py --corner tt --seed 7``, commit 68af8af) is 0.0066 %, against -0.25 % with
+   eight units. The model takes 32 reference units and an iref of 8 uA, and keeps the trim DAC's own
+   eight diode units as a constant of their own.
+
+Bias resistor scaled by the current alone
+   A quarter of the old length, 46.25 um for four times the current, put the unit drains 4.5 mV
+   higher (0.3073 V against 0.3025 V at tt), because the resistor's contacts do not scale with its
+   length. At 45.65 um the unit drains are within 0.8 mV of where they were at every corner, 0.265 to
+   0.353 V, and the reference cascode is 22.4/2.5 um, four times the old width.
+
+Trim DAC with the larger reference
+   The trim DAC takes vbn and the iref net, whose voltages the rescaled resistor and cascode keep
+   within a millivolt, so it is unchanged. Its worst step error is 0.12 to 1.72 % over the corners
+   (0.12 to 1.70 % before) and its range -499.9 to +469.7 nA.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure (five corners unless stated)
+        - Eight units, commit 535ed21
+        - 32 units and kick, commit 68af8af
+      * - dac_gain_error
+        - 0.019 to 0.032 %
+        - 0.0027 to 0.0113 %
+      * - dac_output_resistance
+        - 0.00017 to 0.00089 LSB
+        - 0.00017 to 0.00089 LSB
+      * - trim_step
+        - 0.12 to 1.70 %
+        - 0.12 to 1.72 %
+      * - dnl, 10 samples at ss_cold and ff_hot
+        - 0.23 LSB (CI run of commit af75ec3)
+        - 0.137 LSB (ss_cold sample 8, commit 798b1d7)
+      * - noise, tt and ss_hot_lowrc
+        - 16.37 and 17.06 nA
+        - 16.31 and 17.33 nA
+      * - replica_phase_margin
+        - 87.0 deg
+        - 87.0 deg
+      * - codes_typical and supply_current, tt
+        - 0 LSB, 312 uA (CI run of commit af75ec3)
+        - 0 LSB, 318 uA
+
+   The other figures come from ``signoff sim signoff/isar.toml dac bias noise`` and
+   ``signoff sim signoff/isar.toml dnl`` and ``sweep --corner tt``. The supply current grows by the
+   6 uA of extra iref and the detector's 0.2 uA. The decision testbench gave no wrong decision and no
+   balanced decision with two rdy edges after a full-scale step at the five corners (commit 798b1d7),
+   so the kick, which stays off, disturbs no conversion. The loop testbench at ss_cold gave a minimum
+   of abs(1 + L) of 0.709 and a gain margin of 14.3 dB, as before.
+
+First test-mode read after reset
+   The macro was run by hand in test mode from reset, as the simulated tester starts a session, at tt
+   on seed 7 of the ``tt_mm`` models with schematic cells and a sense current of 32.027 uA, with the
+   DAC's and trim DAC's currents into the summing node probed and read just before each strobe. The DAC
+   steps from code 0 to code 128 at 0.625 us. With eight units (commit 535ed21) the current was 11.7 nA
+   short at 1.4 us, 8.7 nA at 2.4 us and 1.9 nA at 7.4 us, and within 1 nA from 9.6 us. With 32 units
+   and the kick (commit 68af8af) it is 4.1 nA short at 1.4 us, 1.4 nA at 2.4 us and 0.46 nA at 3.4 us,
+   and within 1 nA from 2.9 us, so a wait of 3 us in test mode brings the first read within 1 nA.
+
+Power-up testbench
+   benches/startup.sp runs the macro with the sequencer in Icarus from a supply ramp of 0 to the
+   corner's vdd over 2 us. Time zero, t0, is vdd crossing 1.70 V. vcm, iref, ibias and the sense
+   source's return are ramped from 0 over the first 1.5 us, the clock runs from time zero with its high
+   level on the supply, and rst_n is released at t0 + 0.5 us. The sense current changes 25 ns after
+   every DONE edge, within 200.5 to 250.5 LSB, where a DAC 1 % short moves the code by 2 and a dead DAC
+   gives 255. The figure is the time from t0 to the eoc of the first conversion after which every
+   conversion up to t0 + 20 us is within 1 LSB of floor(input / 250 nA), or 1000 us if the last one is
+   not, and an eoc more than 50 ns from its place also gives 1000 us. A run takes about 180 to 200
+   CPU-s with a 2 ns maximum step, so CI runs it at two corners. The DAC testbench now holds
+   the bias cell too and takes about 6 CPU-s a run, against about 4.
+
+   A first version read the line's settling with a ``meas ... cross=last`` on each side of its final
+   value. Where the line never crossed one side, the measure found nothing and signoff took the whole
+   run as failed, at ss_cold and ss_hot_highrc. The settling time is now taken from the saved vector.
+
 Layout
 ------
 
