@@ -389,6 +389,16 @@ Power-up testbench
    value. Where the line never crossed one side, the measure found nothing and signoff took the whole
    run as failed, at ss_cold and ss_hot_highrc. The settling time is now taken from the saved vector.
 
+Planted fault in the unit sink leaves the kick on
+   The kick's detector is drawn in the bias cell as its own 4.2/19 nfet, so it follows the units only
+   while they keep that size. With the planted fault dac_unit_short_length (units of L = 1.9 um) the
+   line settles where the short units carry their share, the detector stays below its current, and
+   the kick keeps 14 to 31 uA flowing into the line: the DAC's full scale rose 179 to 393 % and the
+   dnl row was missed at 3.3 to 5.4 LSB in all 20 runs, against 1.06 LSB at most before the kick
+   (``signoff sim signoff/isar.toml dnl dac`` on a patched copy of commit 84632f3). The fault is still
+   caught by its row, and rows dac_gain_error and dac_startup_kick_off fail with it. Any change to the
+   unit's size must be made to the detector too.
+
 Layout
 ------
 
