@@ -52,8 +52,9 @@ foreach code 0 255
 
   * sweep the residue from balance into the clamp
   * Every point of this sweep costs about an operating point, so the 1 uA step is kept; linear
-  * interpolation on it puts the clamp current within 0.05 uA.
-  let stop = balance + sign * 48e-6
+  * interpolation on it puts the clamp current within 0.05 uA. The sweep runs past full scale,
+  * because with Rf near 17 kOhm a clamp reaches 30 uA only at a residue of 60 to 72 uA.
+  let stop = balance + sign * 80e-6
   let step = sign * 1e-6
   dc isense $&balance $&stop $&step
   let drop = v(tia_out) - v(sum)

@@ -13,7 +13,7 @@ array set size {
     M3 {8 1 4}
     M4 {8 1 4}
     M5 {4 1 4}
-    M6 {6 0.25 4}
+    M6 {5 0.3 8}
     M7 {4 1 16}
     M8 {5 0.5 4}
     M9 {5 0.5 12}
@@ -21,8 +21,8 @@ array set size {
 
 # resistors: width, length, segments of the snake; capacitors: width, length
 set rwidth 1
-array set length {R1 {27 3} R2 {122 9} R3 {9 1} R4 {18 3}}
-array set mim {C1 {17 17} C2 {19.5 19.5} C8 {27 27}}
+array set length {R1 {7 1} R2 {52 3} R3 {13 1} R4 {28 3} R5 {34 3}}
+array set mim {C1 {19 19} C2 {29 29} C3 {29 19}}
 
 # place a kit device with its own origin at x y
 proc device {name gen x y args} {
@@ -239,10 +239,10 @@ set ybase [channel base 1.2 {vbn vgn}]
 set gtail [expr {$ybase + 0.7}]
 set wtail [tcl::mathfunc::max [lindex $size(M5) 0] [lindex $size(M7) 0] [lindex $size(M8) 0]]
 set etail [expr {$gtail + $wtail + 0.275}]
-set ylow [channel low [expr {$etail + 0.55}] {out tail vss sum clampn vcm inm}]
+set ylow [channel low [expr {$etail + 0.55}] {out tail vss clampd clampn vcm inm}]
 set gpair [expr {$ylow + 0.6}]
 set epair [expr {$gpair + [lindex $size(M1) 0] + 0.275}]
-set ymid [channel mid [expr {$epair + 0.55}] {tail d1n d2n d1p d2p sum clampp out vdd}]
+set ymid [channel mid [expr {$epair + 0.55}] {tail d1n d2n d1p d2p clampd clampp out vdd}]
 set eptop [expr {$ymid + 0.55}]
 set wp [tcl::mathfunc::max [lindex $size(M3) 0] [lindex $size(M6) 0] [lindex $size(M9) 0]]
 set ytop [channel top [expr {$eptop + $wp + 0.32 + 0.6}] {d1g d2g vgp}]
@@ -265,8 +265,8 @@ foreach name $prow {
     set x [unit $name p [expr {$x + $gap}] [expr {$eptop + $w + 0.32}] above $w $l [expr {$nf / 2}]]
 }
 set x [unit DP2 p [expr {$x + $gap}] [expr {$eptop + $w + 0.32}] above $w $l 1]
-# At L = 0.25 the generator staggers the gate contacts of neighbouring fingers to both sides,
-# so M6 is drawn as single-finger units in parallel, each contacted above.
+# M6 is drawn as single-finger units in parallel, each contacted above, because at L = 0.25
+# the generator staggered the gate contacts of neighbouring fingers to both sides.
 lassign $size(M6) w l nf
 set m6units {}
 for {set k 0} {$k < $nf} {incr k} {
@@ -304,18 +304,18 @@ set x9 [unit M9 p $xclamp [expr {$eptop + $w + 0.32}] above $w $l $nf]
 lassign $size(M8) w l nf
 set x8 [unit M8 n $xclamp $gtail below $w $l $nf]
 
-# place C1, R1, R4, R3 and R2 in a strip under the vss rail
+# place C1, R1, R4, R3, R2 and R5 in a strip under the vss rail, R5 right of the clamps
 set ystrip -1.2
 lassign $mim(C1) w l
 set xc1 [expr {$xcore + $w / 2.0 + 0.93}]
 capacitor C1 $xc1 [expr {$ystrip - $l / 2.0 - 0.2}] $w $l
 set x [expr {$xc1 + $w / 2.0 + 0.93 + 1.2 - 2.5}]
 set ybottom $ystrip
-foreach name {R1 R4 R3 R2} {
+foreach name {R1 R4 R3 R2 R5} {
     lassign $length($name) total nx
     set span [expr {($nx - 1) / 2.0 * ($rwidth + 0.48)}]
     set x [expr {$x + 2.5 + $span}]
-    if {$name eq "R2"} {set x [expr {max($x, $x9 + 0.8 - $span)}]}
+    if {$name eq "R5"} {set x [expr {max($x, $x9 + 0.8 + $span)}]}
     set half [extent $total $nx]
     set ends($name) [resistor $name $x [expr {$ystrip - $half}] $total $nx]
     set ybottom [expr {min($ybottom, $ystrip - 2 * $half)}]
@@ -323,7 +323,8 @@ foreach name {R1 R4 R3 R2} {
 }
 set xriser(clampn) [lindex $ends(R4) 1 0]
 set xriser(clampp) [lindex $ends(R3) 1 0]
-set xsum [expr {max($x9 + 0.8, [lindex $ends(R2) 1 0])}]
+set xriser(clampd) [lindex $ends(R5) 0 0]
+set xsum [lindex $ends(R5) 1 0]
 
 # wire the mirror, the output device and the upper clamp
 foreach name $prow {
@@ -336,7 +337,7 @@ foreach name $m6units {
     sd $name mid out vdd
     gate $name top d2g
 }
-sd M9 mid sum clampp
+sd M9 mid clampd clampp
 gate M9 top vgp
 
 # wire the pair, the tail row and the lower clamp
@@ -353,7 +354,7 @@ sd M5 low tail vss
 gate M5 base vbn
 sd M7 low out vss
 gate M7 base vbn
-sd M8 low sum clampn
+sd M8 low clampd clampn
 gate M8 base vgn
 
 # tie the n dummies to the vss track and the p dummies to the vdd rail
@@ -371,7 +372,7 @@ riser $xriser(d1) {mid,d1n mid,d1p top,d1g}
 riser $xriser(d2) {mid,d2n mid,d2p top,d2g}
 riser $xriser(tail) {low,tail mid,tail}
 riser $xout {low,out mid,out} 0.8
-riser $xsum {low,sum mid,sum} 0.8
+riser $xriser(clampd) {low,clampd mid,clampd}
 
 # run the out bus under the strip, and a second vss rail under that
 set ybus [channel strip [expr {$ybottom - 0.5}] {out}]
@@ -382,17 +383,14 @@ foreach name {R1 R4 R3 R2} {
 }
 lappend reach(strip,out) $xout
 
-# bring the clamp sources, sum and out up from the strip
+# bring the clamp sources and out up from the strip
 set y(strip,clampn) [lindex $ends(R4) 1 1]
 set y(strip,clampp) [lindex $ends(R3) 1 1]
-set y(strip,sum) [lindex $ends(R2) 1 1]
 foreach net {clampn clampp} track {low mid} {
     stack $xriser($net) $y(strip,$net)
     riser $xriser($net) [list $track,$net]
     rect m3 [expr {$xriser($net) - 0.15}] $y(strip,$net) [expr {$xriser($net) + 0.15}] $y($track,$net)
 }
-stack $xsum $y(strip,sum)
-rect m3 [expr {$xsum - 0.4}] [expr {$ybus + 1.0}] [expr {$xsum + 0.4}] $y(low,sum)
 via2 $xout $ybus
 rect m3 [expr {$xout - 0.4}] $ybus [expr {$xout + 0.4}] $y(low,out)
 
@@ -406,31 +404,41 @@ via3 $xriser(d2) $yc1
 rect m3 [expr {$xriser(d2) - 0.15}] $yc1 [expr {$xriser(d2) + 0.15}] $y(mid,d2n)
 rect m4 $xriser(d2) [expr {$yc1 - 1.0}] [expr {$xc1 - $w / 2.0}] [expr {$yc1 + 1.0}]
 
-# place C2 (out to sum) and C8 (sum to vss) beside the sum riser
+# join the top ends of R2 and R5 with m1, and take sum up to Cf on m3
+lassign [lindex $ends(R2) 1] x2r ysum
+rect m1 $x2r [expr {$ysum - 0.3}] $xsum [expr {$ysum + 0.3}]
+stack $xsum $ysum
 set xcap [expr {$xsum + 1.7}]
-lassign $mim(C8) w l
-set x8c [expr {$xcap + $w / 2.0 + 0.93}]
-set y8c [expr {$yvss2 + 1.0 + $l / 2.0 + 0.2}]
-capacitor C8 $x8c $y8c $w $l
-via3 $xsum $y8c
-rect m4 $xsum [expr {$y8c - 1.0}] [expr {$x8c - $w / 2.0}] [expr {$y8c + 1.0}]
-foreach k {-0.3 0 0.3} {
-    set xs [expr {$x8c + $k * $w}]
-    rect m3 [expr {$xs - 0.3}] $yvss2 [expr {$xs + 0.3}] [expr {$y8c - $l / 2.0}]
-    stack $xs $yvss2
-}
-set xright [expr {$x8c + $w / 2.0 + 1.2}]
 lassign $mim(C2) w l
 set x2c [expr {$xcap + $w / 2.0 + 0.93}]
 set y2c [expr {$yvdd + 0.5 - $l / 2.0 - 0.2}]
 capacitor C2 $x2c $y2c $w $l
 rect m3 $xsum [expr {$y2c - 1.0}] [expr {$x2c - $w / 2.0}] [expr {$y2c + 1.0}]
-rect m3 [expr {$xsum - 0.4}] $y(low,sum) [expr {$xsum + 0.4}] [expr {$y2c + 1.0}]
+rect m3 [expr {$xsum - 0.4}] $ysum [expr {$xsum + 0.4}] [expr {$y2c + 1.0}]
+
+# place C3 (clampd to vss) under C2, and take clampd from the bottom of R5 to its tracks and to C3
+lassign $mim(C3) w l
+set x3c [expr {$xcap + $w / 2.0 + 0.93}]
+set y3c [expr {$yvss2 + 1.0 + $l / 2.0 + 0.2}]
+capacitor C3 $x3c $y3c $w $l
+set y(strip,clampd) [lindex $ends(R5) 0 1]
+stack $xriser(clampd) $y(strip,clampd)
+rect m3 [expr {$xriser(clampd) - 0.15}] [expr {min($y3c - 0.25, $y(strip,clampd))}] \
+    [expr {$xriser(clampd) + 0.15}] $y(low,clampd)
+via3 $xriser(clampd) $y3c
+rect m4 $xriser(clampd) [expr {$y3c - 1.0}] [expr {$x3c - $w / 2.0}] [expr {$y3c + 1.0}]
+foreach k {-0.3 0 0.3} {
+    set xs [expr {$x3c + $k * $w}]
+    rect m3 [expr {$xs - 0.3}] $yvss2 [expr {$xs + 0.3}] [expr {$y3c - $l / 2.0}]
+    stack $xs $yvss2
+}
+set xright [expr {$x3c + $w / 2.0 + 1.2}]
+puts "column: C2 bottom [expr {$y2c - 14.5}] C3 top [expr {$y3c + $l / 2.0}] yvdd $yvdd yvss2 $yvss2 xright $xright"
 via3 $xout $y(mid,out)
 rect m4 $xout [expr {$y(mid,out) - 0.5}] [expr {$x2c - $w / 2.0}] [expr {$y(mid,out) + 0.5}]
 
 # draw the substrate taps under the vss rails and the well tap under the vdd rail
-set xwell [expr {$xsum - 0.6}]
+set xwell [expr {$xriser(clampd) - 0.6}]
 foreach {yc diff contact x2} [list $yvss psd psc $xright $yvss2 psd psc $xright $yvdd nsd nsc $xwell] {
     rect $diff 0.1 [expr {$yc - 0.25}] [expr {$x2 - 0.3}] [expr {$yc + 0.25}]
     rect $contact 0.3 [expr {$yc - 0.085}] [expr {$x2 - 0.5}] [expr {$yc + 0.085}]
@@ -482,7 +490,7 @@ trackpin vbn base,vbn
 trackpin vgn base,vgn
 trackpin vgp top,vgp
 pin out m3 [expr {$xout - 0.4}] [expr {$y(low,out) - 1.0}] [expr {$xout + 0.4}] $y(low,out)
-pin sum m3 [expr {$xsum - 0.4}] [expr {$y(low,sum) - 1.0}] [expr {$xsum + 0.4}] $y(low,sum)
+pin sum m3 [expr {$xsum - 0.4}] [expr {$y(low,clampd) - 1.0}] [expr {$xsum + 0.4}] $y(low,clampd)
 
 # write the cell
 select top cell
