@@ -95,6 +95,11 @@ these levers brought it down, with no corner, sample or case fewer:
 - The loop testbench finds its clamp currents from one DC sweep per code instead of bisections of
   operating points, and the latch testbench runs with trtol = 1 and a 1 ns maximum step.
 
+Two changes came after that run and are not in the table. The settle testbench takes 22 to 26 s a
+run, about 2 CPU-minutes for its five corners, and the loop testbench, which now sweeps past full
+scale, takes 95 to 132 s a run where it took 67 to 86 s. Both are timed from the files of the run
+folders of the runs named in "Compensation without the gain shelf", on an otherwise busy machine.
+
 Transimpedance stage and bias
 -----------------------------
 
@@ -145,6 +150,271 @@ High clamp replica at its output limit
    At ss_cold the high replica's output vgp sat at 84 mV with M20 at the edge of triode, and xp was
    11.8 mV from vcm. M19 and M20 were widened from 1/1 to 8/1, which raises the replica's loop gain
    there from 12 to 20 dB: xp is 7.0 mV from vcm and vgp is 78 mV.
+
+Compensation without the gain shelf
+   Both thin margins of "Gain shelf above the Miller zero" came from the same place. The 9 kOhm
+   zero resistor put a left-half-plane zero near 30 MHz, which gave the phase that the loop needed
+   with a clamp conducting, and above it the gain levelled off at gm1 times Rz. The 1.5 pF of C8 held
+   the feedback factor Cf / (Cf + Csum) near 0.17, so the feedback network's pole and zero were six
+   times apart. The stage was reworked so that the zero resistor only cancels the second pole, the
+   feedback factor rises to about 0.4 with no capacitor on sum, and a conducting clamp no longer
+   costs most of the phase at the crossover. The sizes are:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Device
+        - Before
+        - After
+        - Reason
+      * - R2, Rf
+        - L 122, 39 kOhm at tt
+        - L 52, 17.2 kOhm at tt
+        - less clamp transconductance times Rf (see "A conducting clamp is a transconductor")
+      * - C2, Cf
+        - 19.5 um square, 0.8 pF
+        - 29 um square, about 1.7 pF
+        - keeps Rf Cf near 30 ns for settling, and the feedback factor near 0.4
+      * - C8, Cin
+        - 27 um square on sum
+        - removed
+        - the feedback network's pole and zero come within 2.5 times of each other
+      * - C1, Cc
+        - 17 um square
+        - 19 um square
+        - gain-bandwidth down to 54.8 MHz at ss_hot_highrc, for a crossover of 25 to 34 MHz
+      * - R1, Rz
+        - L 27, about 9 kOhm
+        - L 7, about 2.3 kOhm
+        - the zero lands near the second pole at every corner (see "Zero resistor against corners")
+      * - M6
+        - 24/0.25
+        - 40/0.3, eight units
+        - more gm for the second pole; L sets the systematic offset (see "Systematic offset of M6")
+      * - R4, R3
+        - L 18 and 9
+        - L 28 and 13
+        - less clamp transconductance, with both rail margins above 0.16 V
+      * - R5 and C3
+        - none
+        - L 34, about 11 kOhm, and 29 x 19 um, about 1.1 pF
+        - the clamp drains reach sum through a 12 ns low-pass (see "Clamp current filter")
+
+   The op-amp keeps its pair, mirror, tail and output current: its supply current is 200 uA at tt as
+   before, and the sweep testbench gives 312.3 uA for the converter in both designs. Its offset was
+   taken from 100 mismatch samples at tt of the stage alone as a follower (runs by hand, seeds 1 to
+   100): 1.20 mV sigma before and after, with a mean of 0.21 mV before and 0.29 mV after.
+
+   The loop, tia, settle and noise figures below come from ``signoff sim -j 2 signoff/isar.toml loop
+   tia settle noise --corner tt,ss_cold,ss_hot_lowrc,ss_hot_highrc,ff_hot`` with the extracted front
+   end: before on commit 535ed21 (settle on commit 1f33dfc, the same design), after on commit
+   2376fda.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure, before / after
+        - tt
+        - ss_cold
+        - ss_hot_lowrc
+        - ss_hot_highrc
+        - ff_hot
+      * - loop: pm_deg
+        - 98.4 / 82.9
+        - 109.4 / 88.4
+        - 83.4 / 75.1
+        - 102.0 / 86.2
+        - 84.2 / 76.4
+      * - loop: pm_clamp_deg
+        - 63.4 / 71.2
+        - 73.5 / 77.9
+        - 46.4 / 57.8
+        - 63.1 / 67.5
+        - 49.6 / 59.5
+      * - loop: gm_db
+        - 16.5 / 24.1
+        - 14.3 / 21.7
+        - 20.2 / 27.5
+        - 16.2 / 23.8
+        - 20.4 / 27.3
+      * - loop: min_return
+        - 0.773 / 0.882
+        - 0.709 / 0.861
+        - 0.852 / 0.873
+        - 0.762 / 0.884
+        - 0.853 / 0.883
+      * - tia: rf_kohm
+        - 39.0 / 17.2
+        - 43.6 / 19.1
+        - 32.9 / 14.9
+        - 45.8 / 20.3
+        - 34.5 / 15.4
+      * - tia: gbw_mhz
+        - 89.3 / 72.4
+        - 83.0 / 67.3
+        - 85.0 / 69.0
+        - 67.5 / 54.8
+        - 86.7 / 70.3
+      * - tia: pm_deg
+        - 98.0 / 84.7
+        - 107.6 / 90.1
+        - 83.0 / 76.6
+        - 101.6 / 87.5
+        - 85.2 / 78.0
+      * - tia: clamp_low_margin_v
+        - 0.272 / 0.281
+        - 0.232 / 0.218
+        - 0.312 / 0.341
+        - 0.160 / 0.169
+        - 0.290 / 0.326
+      * - tia: clamp_high_margin_v
+        - 0.352 / 0.347
+        - 0.230 / 0.204
+        - 0.289 / 0.306
+        - 0.176 / 0.161
+        - 0.459 / 0.475
+      * - tia: settle_ns
+        - 141.6 / 134.7
+        - 144.1 / 159.0
+        - 116.3 / 116.4
+        - 186.6 / 184.5
+        - 121.0 / 118.1
+      * - settle: residue_na
+        - 15.3 / 14.1
+        - 4.8 / 12.1
+        - 7.8 / 8.0
+        - 3.6 / 22.2
+        - 35.0 / 35.1
+      * - noise: in_rms_na
+        - 16.4 / 16.7
+        - 16.1 / 16.4
+        - 17.1 / 17.5
+        - 17.2 / 17.5
+        - 17.0 / 17.5
+
+   The converter testbenches were run after the change with ``signoff sim -j 2 signoff/isar.toml
+   decision dnl sweep_trim offset sweep model`` (each row's own corners and samples) on commit
+   be1329e. Every row they feed is met: no wrong decision and no balanced step with more than one
+   rdy edge at any corner, codes within 0 LSB untrimmed at tt and within 1 LSB trimmed (tt and
+   ss_hot_highrc), offset after trim at most 16.25 nA (ss_hot_lowrc sample 4), DNL at most 0.167 LSB
+   (ss_cold sample 5), model threshold within 10.08 nA (tt sample 2) and INL at most 0.35 LSB. The
+   CI run of commit af75ec3 gave 11.25 nA, 0.23 LSB, 0.078 nA and 0.27 LSB for the same rows. With Rf
+   at less than half, every offset in volts counts for more than twice the current: the offset
+   before trim reaches 151.25 nA (91.25 nA before), and the offset with the 27 C trim code reaches
+   40 nA (16.25 nA before). Half an LSB is now 2.1 mV at tia_out at tt and 1.9 mV at ss_hot_lowrc,
+   against 4.9 and 4.1 mV, so the preamplifier and latch see less than half the signal. The noise
+   testbench integrates at tia_out, which leaves the preamplifier out. The same .noise taken at the
+   preamplifier outputs (runs by hand of the two noise decks at tt and ss_hot_highrc) gives 16.4 and
+   17.3 nA before and 17.1 and 17.9 nA after. Most of it is the DAC's at full scale, and the stage's
+   own share grows from 3.9 to 4.9 nA at ss_hot_highrc.
+
+   .. figure:: design_notes_decision.png
+
+      tia_out around a full-scale step at ss_hot_highrc, the slowest corner, before and after
+      (``signoff sim signoff/isar.toml decision --corner ss_hot_highrc``, extracted front end, on
+      commit 1f33dfc and in the converter run of commit be1329e above). At the next strobe the
+      residues of +125 and -125 nA are 11.5 mV apart before and 5.0 mV after, which is 250 nA times
+      Rf at this corner in both. The plot is drawn by ``python3 doc/design_notes_plot.py`` from the
+      two runs' waveforms.
+
+A conducting clamp is a transconductor
+   The first reworks kept Rf near 20 kOhm with Cf 1.6 pF and had no further change to the clamps,
+   and they gave 42 to 50 degrees with 30 uA in a clamp at ss_hot_lowrc while the clamps-off margin
+   was 60 to 74 degrees. A clamp's drain sits on sum and its source follows out through its
+   degeneration, so it feeds a current Gc times v(out) into sum that does not depend on v(sum). The
+   feedback factor then starts at 1 + Gc Rf at low frequency, and its zero moves up by the same
+   factor, from 1 / (2 pi Rf Cf) to about 12 to 28 MHz, close to the crossover. Smaller Csum / Cf
+   alone does not move that zero. More degeneration lowers Gc but pushes out towards the rails: with
+   R3 at 8 kOhm and Rf at 20 kOhm the high clamp left 0.09 V to vdd at ss_hot_highrc. A capacitor from
+   each clamp source to vss did not help, because the transistor's own 1 / gm shunts it, and it
+   loaded the output.
+
+Clamp current filter
+   The clamp drains now reach sum through R5 (11 kOhm) with C3 (1.1 pF) to vss at their common node,
+   so above about 13 MHz a clamp's current goes into C3 and sum sees R5 to ground. With a clamp
+   conducting, the feedback factor keeps its phase near the crossover, and the margin with 30 uA in a
+   clamp at ss_hot_lowrc rose by about 10 degrees on the schematic (51 to 62 degrees in one trial). C3 charges to the clamp
+   current times R5, and that charge returns into sum when the clamp lets go. With 1.8 pF and Rf at
+   20 kOhm with Cf 1.6 pF, the output overshot after the clamp released and tia_settling reached 246 ns
+   at ss_hot_highrc. Rf of 17 kOhm with Cf 1.7 pF and 1.1 pF for C3 gives 184.5 ns there. The
+   residue of the settle testbench at ss_hot_highrc rose from 3.6 to 22.2 nA, on the step from code
+   255 to code 64, which starts from the largest clamp current of the four steps.
+
+Zero resistor against corners
+   Rz of about 1.3 kOhm, close to 1/gm of M6, left the zero far above the second pole, which sat near
+   75 MHz at ss_hot_lowrc against a crossover of 33 MHz, and gave 60 degrees with the clamps off there. Rz of
+   4 kOhm gave 74 degrees there, but at ss_cold Rz is higher and 1/gm of M6 lower, so the zero fell
+   below the second pole and the shelf came back, with a minimum of abs(1 + L) of 0.79. Rz of
+   2.3 kOhm, with the wider M6, holds 0.861 at ss_cold and 57.8 degrees clamped at ss_hot_lowrc.
+
+Systematic offset of M6
+   Widening M6 to 48/0.25 for more gm raised the op-amp's systematic offset at tt from 0.1 to 0.75 mV
+   (operating points of the stage alone as a follower), because its gate voltage at 160 uA fell below
+   the mirror's, and it would have taken about 45 nA of the trim range. 40/0.3 gives 0.19 mV and
+   costs about 1.5 degrees of clamped margin.
+
+Loop testbench sweep past full scale
+   With Rf near 17 kOhm, Rf carries a larger share of the residue, and 30 uA in a clamp needs a
+   residue of 60 to 71 uA. The loop testbench swept only 48 uA and reported that it never reached
+   30 uA. It now sweeps 80 uA from balance, beyond full scale, so the 30 uA case is still judged at
+   every corner. A run takes 95 to 132 s instead of 67 to 86 s (runs of commits 535ed21 and 2376fda
+   above, timed from the files of each run folder).
+
+Loop gain by double injection
+   The loop testbench drives the op-amp input from an ideal source and leaves the input's own
+   capacitance off the summing node. benches/loop_injection.sp breaks the loop at the same point with
+   a series voltage source and a current source into the op-amp side, and combines both injections
+   as Middlebrook does. It is run by hand in the folder of one corner of a loop run, as its first
+   lines say, and takes 3 to 4 CPU-s. On the loop run of commit 2376fda above:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Code 255, clamps off
+        - Loop testbench
+        - Double injection
+        - Series voltage injection alone
+      * - ss_cold, 1 MHz
+        - 35.27 dB, -107.9 deg
+        - 35.20 dB, -108.7 deg
+        - 35.27 dB, -107.9 deg
+      * - ss_cold, 10 MHz
+        - 9.50 dB, -95.9 deg
+        - 9.24 dB, -96.5 deg
+        - 9.46 dB, -95.3 deg
+      * - ss_cold, 100 MHz
+        - -8.09 dB, -106.2 deg
+        - -8.49 dB, -107.0 deg
+        - -8.66 dB, -100.0 deg
+      * - ss_cold, crossover and phase margin
+        - 33.2 MHz, 88.5 deg
+        - 31.8 MHz, 88.0 deg
+        - 32.8 MHz, 90.7 deg
+      * - ss_cold, minimum of abs(1 + L)
+        - 0.862
+        - 0.867
+        - 0.916
+      * - ss_hot_lowrc, crossover and phase margin
+        - 26.6 MHz, 75.6 deg
+        - 25.6 MHz, 75.1 deg
+        - 26.1 MHz, 77.7 deg
+      * - ss_hot_lowrc, minimum of abs(1 + L)
+        - 0.876
+        - 0.877
+        - 0.917
+
+   The loop testbench agrees with the double injection within 0.5 dB and 1 degree up to 100 MHz,
+   and within 0.5 degree of phase margin. Its crossover is 4 % higher, because the op-amp's input
+   capacitance is left off the summing node. The series voltage injection alone is 3 degrees
+   optimistic at the crossover and wrong above 100 MHz.
+
+Residue at the strobe at ff_hot
+   The settle testbench gives 35 nA at ff_hot, over its 31.25 nA, before and after the change (35.0
+   and 35.1 nA). At the strobe the summing node is within 1 uV of its settled value, and the residue
+   is the DAC's: 245 ns after a step from code 0 to code 128, iref is still 1.7 mV and dac_vbn
+   0.12 mV below their settled values (run by hand of the ff_hot deck of commit 2376fda with iref,
+   dac_vbn and sum saved). The reference line recovers over microseconds, as in "Threshold bisected
+   right after a full-scale step", and the row stays open until the DAC's reference is stiffened.
 
 Preamplifier and latch
 ----------------------

@@ -136,7 +136,7 @@ N 100 -770 100 -600 {lab=out}
 N 120 -800 140 -800 {lab=vss}
 C {lab_pin.sym} 140 -800 2 0 {name=l5 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -800 2 0 {name=C2 model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
-T {Cf about 1.75 pF: Rf Cf near 30 ns for settling,
+T {Cf about 1.7 pF: Rf Cf near 30 ns for settling,
 and Cf / (Cf + Csum) near 0.4} 320 -850 0 0 0.2 0.2 {}
 N 300 -1000 300 -830 {lab=sum}
 N 300 -770 300 -600 {lab=out}
