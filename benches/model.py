@@ -26,8 +26,8 @@ PREAMP_IN = "v(vcm)-v(xcore.tia_out)"
 PREAMP_OUT = "v(xcore.pre_p)-v(xcore.pre_n)"
 PRINTED = (OPAMP_IN, RESIDUE, SOURCE, PREAMP_IN, PREAMP_OUT)
 
-# preamp balance search: gain about 60 times Rf about 40 kOhm, linear within 0.4 V at its output
-SLOPE_GUESS_V_PER_UA = 2.4
+# preamp balance search: gain about 60 times Rf about 17 kOhm, linear within 0.4 V at its output
+SLOPE_GUESS_V_PER_UA = 1.0
 LINEAR_V = 0.4
 STEP_LIMIT_UA = 0.25
 BALANCE_V = 0.002

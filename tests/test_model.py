@@ -25,7 +25,7 @@ def load_bench():
 
 def ideal(**changes):
     values = dict(bit_ua=tuple(0.25 * (1 << bit) for bit in range(BITS)), unit_ua=0.25, unit_sigma_pct=0.0,
-                  iref_ua=2.0, trim_zero_ua=0.0, trim_step_ua=STEPS_UA, trim_sigma_pct=0.0, rf_kohm=40.0,
+                  iref_ua=8.0, trim_zero_ua=0.0, trim_step_ua=STEPS_UA, trim_sigma_pct=0.0, rf_kohm=40.0,
                   vos_op_mv=0.0, vos_pre_mv=0.0, vos_latch_mv=0.0, preamp_gain=40.0, noise_mid_na=0.0,
                   noise_full_na=0.0)
     values.update(changes)
