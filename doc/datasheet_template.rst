@@ -18,7 +18,7 @@ the summing node to cancel the offset that you measure in production.
 
                       source: Iin || 1 MOhm || 2 pF
                                    |
-    trim_q[4:0] > trim DAC ------> + sum (held at vcm) <--+-- Rf 40k, Cf 0.8p --+
+    trim_q[4:0] > trim DAC ------> + sum (held at vcm) <--+-- Rf 17k, Cf 1.7p --+
                   +-500 nA         |                      +-- clamps vgn, vgp --+
                                    |                                            |
     8-bit DAC <--------------------+---> (-) tia  (+) <-- vcm                   |
@@ -52,13 +52,14 @@ Pins
      - sense current, 0 to 64 uA into the pin, which is held at vcm
    * - iref
      - analog in
-     - DAC reference, 2.000 uA into the pin
+     - DAC reference, 8.000 uA into the pin
    * - ibias
      - analog in
      - amplifier bias, 10 uA into the pin
    * - vcm
      - analog in
-     - virtual-ground reference, 0.90 V, connected to gates only, so it draws no DC current
+     - virtual-ground reference, 0.90 V, connected to gates and to 2.9 pF of decoupling to vss, so
+       it draws no DC current
    * - clk
      - in
      - 4 MHz, the latch decides on the rising edge
@@ -122,6 +123,20 @@ rdy falls, so you see one pulse per decision and none for a comparison that did 
 that enters test mode gives no pulse, because its decision belongs to the abandoned conversion. The
 rdy edge that samples test low again acts as LOAD, and the next conversion starts from 1000 0000.
 
+Power-up
+~~~~~~~~
+
+The DAC's 287 unit devices share one gate line of about 110 pF, which the 32-unit reference holds
+with a time constant of about 1 us. On power-up a self-timed kick in the bias cell charges the line
+from ibias until a unit on it would carry about 200 nA, and then turns off, so it draws no current
+from the line in operation. iref, ibias and vcm must be at their final values by the time vdd
+reaches 1.70 V (t0), and clk may run from the start of the supply ramp. Release rst_n at least
+0.5 us after t0. The start-up time is then at most {startup_worst} ({startup_where}, the slowest of tt, ss_cold
+and ff_hot, where it is judged; the hot slow corners start in about 3.4 us). It runs from t0
+to the eoc of the first conversion after which every conversion is within 1 LSB, with the supply
+ramped from 0 over 2 us and the input changed every conversion within 200.5 to 250.5 LSB. Codes of
+earlier conversions are wrong and must be discarded.
+
 Operating conditions
 --------------------
 
@@ -140,7 +155,7 @@ Operating conditions
    * - Bias current ibias
      - 10 uA into the pin
    * - Reference iref
-     - 2.000 uA into the pin, one LSB is iref / 8
+     - 8.000 uA into the pin, one LSB is iref / 32
    * - Reference vcm
      - 0.90 V
    * - Input iin
@@ -298,6 +313,19 @@ converter is taken from a .noise analysis of the front end around its operating 
      - {replica_phase_margin_where}
      - {replica_phase_margin_source}
      - {replica_phase_margin_status}
+   * - Residue at the strobe one clock after a DAC step from code 0 or 255 to code 128 or 64,
+       against the settled residue
+     - {settling_limit}
+     - {settling_worst}
+     - {settling_where}
+     - {settling_source}
+     - {settling_status}
+   * - Start-up time from vdd at 1.70 V, rst_n released 0.5 us later
+     - {startup_limit}
+     - {startup_worst}
+     - {startup_where}
+     - {startup_source}
+     - {startup_status}
 
 .. list-table:: Blocks
    :header-rows: 1
@@ -375,7 +403,7 @@ converter is taken from a .noise analysis of the front end around its operating 
      - {latch_delay_where}
      - {latch_delay_source}
      - {latch_delay_status}
-   * - DAC full-scale gain error against 255 x iref / 8
+   * - DAC full-scale gain error against 255 x iref / 32
      - {dac_gain_error_limit}
      - {dac_gain_error_range}
      - all corners
@@ -387,6 +415,12 @@ converter is taken from a .noise analysis of the front end around its operating 
      - {dac_output_resistance_where}
      - {dac_output_resistance_source}
      - {dac_output_resistance_status}
+   * - Current of the gate line's start-up kick in operation
+     - {dac_startup_kick_off_limit}
+     - {dac_startup_kick_off_worst}
+     - {dac_startup_kick_off_where}
+     - {dac_startup_kick_off_source}
+     - {dac_startup_kick_off_status}
    * - Worst trim step against 31.25 nA
      - {trim_step_limit}
      - {trim_step_worst}
@@ -472,7 +506,7 @@ for the system to write after every reset. The procedure is the one of the proje
 
 #. Release rst_n with clk running, and wait for two rdy edges.
 #. Set test high. From the next rdy edge on, the DAC holds 1000 0000 and decision shows every
-   decision. Force the input at the mid-scale target of 32.000 uA, and wait 10 us (40 rdy edges)
+   decision. Force the input at the mid-scale target of 32.000 uA, and wait 5 us (20 rdy edges)
    before the first read, for the reason given under Known limits. The simulated tester of the
    testbenches waits only 4 rdy edges.
 #. Write trim code 0: put it on trim[4:0] and hold trim_we high for one rdy edge. The trim DAC takes
@@ -530,7 +564,7 @@ corner that settles slowest in the settling row, {decision_corner}.
 Error and noise model
 ---------------------
 
-The Python model (isar/model.py) holds the DAC bit currents with their unit mismatch and the 8-unit
+The Python model (isar/model.py) holds the DAC bit currents with their unit mismatch and the 32-unit
 reference, the comparator offset of the op-amp, preamplifier and latch referred to the input, the
 comparator noise and the trim DAC. The model testbench measures every parameter with its own block
 runs at the same corner and mismatch sample, and compares the comparator threshold that the model
@@ -632,9 +666,13 @@ high and the gain follows. The extra gain lowers the input-referred offset and n
 and the slower stage keeps at least {preamp_bandwidth_worst} of bandwidth ({preamp_bandwidth_where})
 against the 30 MHz per stage that the block needs.
 
-The loop has two thin margins: the minimum of abs(1 + L) is {loop_min_return_worst} at
-{loop_min_return_where} against 0.7, and the phase margin with current in a clamp is
-{phase_margin_clamped_worst} at {phase_margin_clamped_where} against 45 degrees.
+The loop's own rows hold the minimum of abs(1 + L) to 0.8 and the phase margin with current in a
+clamp to 55 degrees. The thinner of the two is the clamped margin, {phase_margin_clamped_worst} at
+{phase_margin_clamped_where}. The residue at the strobe after a DAC step is {settling_worst} at
+{settling_where} against 31.25 nA. It is the DAC's and not the loop's: in a run by hand of that
+corner's testbench deck, 245 ns after the step from code 0 to code 128 the summing node was within
+1 uV of its settled value and the unit gate line 61 uV below it, which the reference restores with a
+time constant of about 1 us.
 
 The trim is made at one temperature. A code found at 27 C leaves up to {offset_trimmed_27c_worst} at
 {offset_trimmed_27c_where}, and no two-temperature trim for drift is provided.
@@ -642,14 +680,14 @@ The trim is made at one temperature. A code found at 27 C leaves up to {offset_t
 The DAC array, the trim DAC and the bias cell are characterized on their schematics, and only the
 front end is extracted.
 
-The DAC's bias line settles slowly after a large change of the DAC code: in a run by hand at tt on
-one mismatch sample (seed 7, schematic cells, outside CI), the threshold at code 128 still moved by
-about 0.7 nA per rdy edge 2.5 us after the DAC went from code 0 to 128, with a time constant of about
-3 us. The simulated macro leaves reset with the DAC at code 0, so its first measurement in test mode,
-the offset before trim, read 7.5 nA below the threshold of a run that starts with the DAC at code
-128. The trim itself is made later in the same session, and the offset after trim is measured at the
-end of it. A tester should therefore wait 10 us in test mode before the first read, which the
-testbenches do not simulate.
+The DAC's gate line takes about a microsecond to settle after a large change of the DAC code. The
+macro leaves reset with the DAC at code 0, and in test mode it goes to code 128. In a run by hand at
+tt on one mismatch sample (seed 7, schematic cells, outside CI), the threshold read in test mode was
+4.1 nA low 1.4 us after the session started and within 1 nA after 2.9 us, where it was 11.7 nA low
+and took 9.6 us with the earlier 8-unit reference. The line's time constant is 0.84 to 1.02 us over
+the corners (DAC testbench), so a tester should wait 5 us in test mode before the first read. The
+simulated tester of the offset testbench waits four strobes, so its offset before trim carries part
+of this error. The trim is made later in the same session.
 
 A comparison that resolves just before clk falls can give rdy a short pulse. The sequencer's timing
 is checked by static timing analysis at the 4 MHz period, which does not bound the width of a rdy

@@ -10,17 +10,16 @@ figures that stand now are those of the CI run named in the README.
 CPU time of the testbenches
 ---------------------------
 
-Each ngspice run uses one thread. The whole run of ``.ci/run`` on a clean clone of commit af75ec3,
-with an empty HOME, took 1227 s on 8 cores and 136.0 CPU minutes (133.7 user and 2.3 system, from
-``time``) on an otherwise idle machine; the run of commit 61db99d, with the same testbenches but for
-the flow's third timing corner, took 144.0. The run of commit 7b96582, before the model, the flow, the
-trim through the macro's pins and the two planted faults of that work, took 109.2 CPU minutes; the
-earlier whole runs, with the tester at a 2 ns maximum step, took 109.9 CPU minutes (commit 068ea71,
-with another run sharing the machine) and 129.8 CPU minutes (commit 805e73b, idle), so whole-run CPU
-times here vary by about 20 %. The command testbenches except flow print the CPU time of their own
-simulations, and the table gives those figures of the run of commit af75ec3; for the deck testbenches
-and flow it gives the time from the first to the last file written in each run folder under
-build/signoff/isar/spec, which with every core busy is close to, and no less than, the CPU time.
+Each ngspice run uses one thread. The whole run of ``.ci/run`` on a clean clone of commit 3383e35,
+with an empty HOME, took 1162 s on 8 cores and 137.0 CPU minutes (135.8 user and 1.2 system, from
+``time``) on an otherwise idle machine, against the budget of 180 CPU minutes. The run of commit
+14100d4, with the same testbenches and a tia configuration that could not simulate its testbench,
+took 125.2. The run of commit af75ec3, before the start-up and settle testbenches, the 32-unit
+reference and the new compensation, took 136.0; whole-run CPU times here vary by about 20 %. The
+command testbenches except flow print the CPU time of their own simulations, and the table gives
+those figures of the run of commit 3383e35; for the deck testbenches and flow it gives the time from
+the first to the last file written in each run folder under build/signoff/isar/spec, which with
+every core busy is close to, and no less than, the CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -31,53 +30,66 @@ build/signoff/isar/spec, which with every core busy is close to, and no less tha
      - Total
    * - offset
      - 20
-     - 78 to 193 CPU-s
-     - 49.0 min
+     - 68 to 181 CPU-s
+     - 46.1 min
    * - sweep_trim
      - 5
-     - 299 to 330 CPU-s
-     - 25.8 min
+     - 240 to 267 CPU-s
+     - 20.8 min
    * - decision
      - 5
-     - 146 to 187 CPU-s
-     - 14.5 min
+     - 122 to 156 CPU-s
+     - 11.7 min
    * - model
      - 10
-     - 49 to 84 CPU-s
-     - 11.6 min
+     - 53 to 66 CPU-s
+     - 9.6 min
    * - loop
      - 5
-     - 89 to 112 s
-     - 8.4 min
+     - 98 to 138 s
+     - 9.5 min
+   * - startup
+     - 3
+     - 169 to 178 s
+     - 8.6 min
    * - sweep
      - 1
-     - 363 s
-     - 6.1 min
+     - 280 s
+     - 4.7 min
    * - tia
      - 5
-     - 41 to 51 s
-     - 3.7 min
+     - 42 to 50 s
+     - 3.8 min
+   * - dac
+     - 5
+     - 10 to 71 s
+     - 3.8 min
    * - dnl
      - 20
-     - 10 to 21 s
-     - 4.9 min
+     - 10 to 12 s
+     - 3.6 min
    * - flow
      - 1
-     - 139 s
-     - 2.3 min
-   * - latch, dac, preamp, bias, noise
+     - 144 s
+     - 2.4 min
+   * - settle
+     - 5
+     - 23 to 26 s
+     - 2.0 min
+   * - latch, preamp, bias, noise
      - 5 each
-     - 8 to 9 s, 3 to 4 s, and under 3 s
-     - 1.3 min
+     - 10 to 11 s, and under 3 s
+     - 1.1 min
    * - logic
      - 1
      - under 1 s
      - under 0.1 min
 
-The three planted faults took 96 s of wall time in the same run (signoff's faults check), against
-167 s in the run of commit 61db99d. The offset and sweep_trim testbenches grew from 43.1 and 22.7
-minutes in the run of commit 7b96582; they now trim through the macro's pins with the sequencer co-simulated in Icarus, and that change was not
-timed apart from the others.
+The three planted faults took 113 s of wall time in the same run (signoff's faults check). The
+start-up testbench is the largest new cost, a 22 us macro transient at each of its three corners.
+The loop testbench grew from 89 to 112 s a run because it now sweeps the residue 80 uA past balance
+(see "Loop testbench sweep past full scale"), and the DAC testbench from 3 to 4 s to up to 71 s,
+because the kick's switch makes its DC sweep step gmin at some corners.
 
 The configurations of the drawn tia, preamp and latch add their DRC, LVS and extraction (seconds)
 and their block rows at five corners (53 s, 10 s and under 10 s of wall time for the three runs of
@@ -94,11 +106,6 @@ these levers brought it down, with no corner, sample or case fewer:
   the simulated tester at 5 ns, which gave the same transitions and decisions as 2 ns.
 - The loop testbench finds its clamp currents from one DC sweep per code instead of bisections of
   operating points, and the latch testbench runs with trtol = 1 and a 1 ns maximum step.
-
-Two changes came after that run and are not in the table. The settle testbench takes 22 to 26 s a
-run, about 2 CPU-minutes for its five corners, and the loop testbench, which now sweeps past full
-scale, takes 95 to 132 s a run where it took 67 to 86 s. Both are timed from the files of the run
-folders of the runs named in "Compensation without the gain shelf", on an otherwise busy machine.
 
 Transimpedance stage and bias
 -----------------------------
@@ -408,13 +415,28 @@ Loop gain by double injection
    capacitance is left off the summing node. The series voltage injection alone is 3 degrees
    optimistic at the crossover and wrong above 100 MHz.
 
+tia configuration without the DAC unit
+   The tia testbench biases the stage from the bias cell, whose new gate-line port it loads with one
+   DAC unit on 250 nA. The tia's own configuration included only the bias cell's netlist, so in the
+   clean-clone run of commit 14100d4 every corner of tia_phase_margin stopped with "unknown subckt"
+   and signoff/tia.toml failed while the converter configuration passed. The configuration now
+   includes the DAC unit's netlist as well.
+
 Residue at the strobe at ff_hot
    The settle testbench gives 35 nA at ff_hot, over its 31.25 nA, before and after the change (35.0
    and 35.1 nA). At the strobe the summing node is within 1 uV of its settled value, and the residue
    is the DAC's: 245 ns after a step from code 0 to code 128, iref is still 1.7 mV and dac_vbn
    0.12 mV below their settled values (run by hand of the ff_hot deck of commit 2376fda with iref,
    dac_vbn and sum saved). The reference line recovers over microseconds, as in "Threshold bisected
-   right after a full-scale step", and the row stays open until the DAC's reference is stiffened.
+   right after a full-scale step".
+
+   With the 32-unit reference of "Gate line started over tens of microseconds" the same testbench
+   gives 28.7 nA at ff_hot, within the row, and 6.6 to 22.5 nA at the other corners (``signoff sim
+   -j 7 signoff/isar.toml startup settle loop tia dac bias noise`` at the five corners, commit
+   0301f34). A run by hand of that ff_hot deck with the nets saved puts the summing node within
+   0.3 uV of its settled value at the strobe, iref 0.07 mV and dac_vbn 61 uV below theirs, so the
+   residue is still the gate line's recovery, now with a time constant of about 1 us. This is the
+   thinnest converter row, at 92 % of its limit.
 
 Preamplifier and latch
 ----------------------
@@ -579,8 +601,8 @@ Gate line started over tens of microseconds
         - +15.5 mV
         - 6.11 us
 
-   The start-up row runs at ss_cold and ff_hot, where the line lands furthest below and above its
-   final value. At ff_hot the second conversion read 249 for 250.5 LSB, 1 LSB from ideal, so a little
+   The start-up row runs at tt, ss_cold and ff_hot, the three slowest corners, where the line lands
+   furthest from its final value; the two hot slow corners start in 3.4 us. At ff_hot the second conversion read 249 for 250.5 LSB, 1 LSB from ideal, so a little
    more overshoot there would move the figure to the third conversion, 8.3 us, still within the
    10 us of the row.
 
@@ -1109,8 +1131,21 @@ Runs at the crossings
 ---------------------
 
 The five corners leave out three crossings that the specification's ranges allow: ff at 110 C with
-1.71 V, and tt at 0 C and at 110 C. Every converter and block testbench was run there once outside
-CI, on commit 2e269a3 with the extracted tia, preamp and latch (the DAC, trim DAC and bias cell are
+1.71 V, and tt at 0 C and at 110 C.
+
+After the compensation change, the 32-unit reference, the start-up kick and the mirrored preamp,
+the block testbenches and the loop, settle, start-up, noise and DNL testbenches were run there once
+outside CI on commit 3383e35, with ``signoff sim -j 4 signoff/isar.toml settle loop tia dac bias
+noise preamp latch dnl startup --corner ff_hot --at vdd=1.71`` and the same with ``--corner tt --at
+temp=0,110 --samples 2``. Every row that they feed was met at all three crossings. The closest to
+their limits were the start-up time (5.89 us at ff with 1.71 V, 5.99 us at tt at both temperatures,
+against 10 us), the clamped phase margin (59.6 degrees at ff with 1.71 V, against 55), the residue
+at the strobe (14.3 nA at ff with 1.71 V, 13.4 nA at tt at 110 C, against 31.25 nA) and the minimum
+of abs(1 + L) (0.890 at tt at 0 C, against 0.8). The offset, trimmed sweep, decision, sweep and model
+testbenches were not rerun at the crossings after this change.
+
+The earlier design, before these changes, had every converter and block testbench run there once
+outside CI, on commit 2e269a3 with the extracted tia, preamp and latch (the DAC, trim DAC and bias cell are
 schematic), with
 
 - ``signoff sim -j 4 signoff/isar.toml sweep sweep_trim offset decision loop dnl noise dac tia bias

@@ -258,3 +258,143 @@ what a part does or what a user must do.
        setup slack was not judged.
      - The flow testbench times ss at -40 C and 1.60 V as a third corner and takes the worst.
      - flow bench, row flow_setup_slack.
+
+Findings of the review of the drawn front end, the model and the logic
+----------------------------------------------------------------------
+
+The signed-off converter, with the tia, preamp and latch drawn and extracted, was read once as
+analog design and once for the strength of its verification, with runs outside the project on the
+extracted front end. The plan for the repairs and for drawing the rest of the core was then read
+against these findings (30 to 34). The numbers follow the plan's own review. The covering runs are
+those of the CI run named in the README unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 26 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - Above the Miller zero the op-amp's gain levelled off at about gm1 times Rz (Rz about
+       9 kOhm), and with Cf / (Cf + Csum) near 0.17 the loop gain on that shelf was about 0.6: a
+       minimum of abs(1 + L) of 0.709 at ss_cold against 0.7, moved by 0.02 by the MIM fringe
+       alone, and 46.4 degrees with a clamp conducting at ss_hot_lowrc against 45.
+     - serious
+     - Rf is 17 kOhm with Cf 1.7 pF, the 1.5 pF capacitor on the summing node is gone, Rz (about
+       2.3 kOhm) only cancels the second pole, M6 is 40/0.3, and the clamp drains reach the summing
+       node through an 11 kOhm and 1.1 pF low-pass. The own rows are raised to 0.8 and 55 degrees.
+     - loop testbench at five corners on the extracted front end, rows loop_min_return (0.8) and
+       phase_margin_clamped (55 degrees); double injection at ss_cold and ss_hot_lowrc by hand
+       (design notes, "Loop gain by double injection").
+   * - 21
+     - Nothing held the residue at the strobe below the decision row's 0.5 LSB; with the residue
+       given 150 ns instead of 245 ns the code-128 threshold moved by 84 nA.
+     - minor
+     - A testbench drives the DAC pins 5 ns after the strobe, steps from codes 0 and 255 to codes
+       128 and 64, and compares the residue at the next strobe with one settled from an operating
+       point.
+     - settle testbench, own row settling (31.25 nA) at five corners on the extracted front end.
+   * - 22
+     - The DAC's unit gate line (over 100 pF) was charged by the 2 uA reference alone: on a supply
+       ramp it took about 30 us to settle and every conversion up to 33 us was wrong, and no
+       testbench started from a ramp. The same line made the first test-mode read after reset
+       about 8 nA low.
+     - serious
+     - The reference has 32 units on 8 uA, which recovers the line with a time constant of 0.84 to
+       1.02 us, and a self-timed kick in the bias cell charges the line on power-up and is off once
+       a unit on the line carries more than the detector's current. No device lies between the
+       reference's gate and the units' gates.
+     - startup testbench on the macro, own row startup (10 us) at tt, ss_cold and ff_hot, the
+       slowest corners; DAC testbench, own row dac_startup_kick_off (0.1 nA); the first test-mode
+       read by hand (design notes, "Gate line started over tens of microseconds").
+   * - 23
+     - The 8-unit reference scaled every unit by its own mismatch, about 0.21 % sigma, so after a
+       mid-scale trim the full-scale error was about 67 nA sigma, 0.8 LSB at 3 sigma, and the code
+       rows, which run without mismatch, never saw it.
+     - serious
+     - 32 reference units on 8 uA halve the sigma. A gain trim was not taken, because it would need
+       a second forced code and a second register.
+     - DAC testbench, row dac_gain_error, on nominal devices only. No row draws the reference's
+       mismatch yet: the model's gain error and transfer yield over its instances are not built.
+   * - 24
+     - The model's threshold check compared the converter's DC balance with itself, so doubling Rf
+       or tripling the preamp gain passed the 20 nA limit.
+     - serious
+     - Not repaired yet: the model is to take its parameters from the blocks simulated on their own
+       and to be compared with the converter at several codes and trim codes.
+     - not yet covered; row model_threshold still compares the converter with itself.
+   * - 25
+     - The trim yield kept one sample's comparator offsets for all drawn instances, and the decision
+       noise stopped at 5 MHz where the loop crosses near 30 MHz.
+     - medium
+     - Not repaired yet.
+     - not yet covered.
+   * - 26
+     - No planted fault moved a figure of the model, and the model's stretch rows gate nothing.
+     - medium
+     - Not repaired yet.
+     - not yet covered.
+   * - 27
+     - tia.sp never checks that the output is inside the settling band at the end of its window,
+       and a clamp measure that fails keeps the other clamp's value.
+     - minor
+     - Not repaired yet.
+     - not yet covered.
+   * - 28
+     - The preamp's outputs were routed unequally (1.5 fF more on outn, most of it to tail2), and
+       the latch's kick at each strobe turned that into a threshold 5.8 to 9.1 mV off its own
+       testbench's in the converter. vcm came through the bench's 1 kOhm with nothing on the macro.
+     - minor
+     - The outputs run on tracks of the same span between vss shields, and 2.9 pF of MIM in the
+       preamp holds vcm. The rest of the +18.5 to +28 mV was the latch's own mismatch, which its
+       testbench does not draw.
+     - preamp configuration (DRC, LVS, preamp_gain); the trace by hand with benches/latch_trace.py
+       at five corners, within 0.15 mV of the latch testbench (design notes, "Latch offset in the
+       converter").
+   * - 29
+     - The tester's decision and edge readers, its pin waveforms, the model testbench's balance
+       arithmetic and the flow report readers had no tests.
+     - minor
+     - Not repaired yet.
+     - not yet covered.
+   * - 30
+     - A buffer that speeds up the gate line adds its offset to every unit: 1 mV is a 1.35 % gain
+       error, and a precharge alone leaves the line's 3 us recovery.
+     - serious
+     - No buffer between the reference and the units. The 32-unit reference recovers the line in
+       about 1 us, and the kick that starts it is off in operation. Dummy units tie gate, drain and
+       source to vss, which the DAC generator states for the layout to come.
+     - DAC testbench rows dac_gain_error and dac_startup_kick_off; startup row.
+   * - 31
+     - A start-up row with the ss supply reached only at the ramp's end, inputs near full scale and
+       the run length left to the bench could pass a dead DAC.
+     - serious
+     - t0 is vdd crossing 1.70 V, the references are final by then, clk runs from time zero, rst_n
+       is released at t0 + 0.5 us, and the inputs change every conversion within 200.5 to 250.5
+       LSB, up to t0 + 20 us.
+     - startup testbench; on the eight-unit reference it read 255 on every conversion and gave no
+       start-up time at all (design notes).
+   * - 32
+     - The latch flipped 18.5 to 28 mV off its own testbench in the converter, most of the model's
+       20 nA at the input, and thresholds stepped through codes in one session carried the gate
+       line's recovery.
+     - serious
+     - The unequal preamp outputs are mirrored (finding 28), which brings the latch in the
+       converter within 0.15 mV of its testbench with the same draw. The model's rework, with a
+       session per point, is not built yet.
+     - the trace by hand at five corners (design notes, "Latch offset in the converter").
+   * - 33
+     - The CPU budget could not hold a power-up testbench at five corners, six model thresholds in
+       their own sessions and a model fault.
+     - serious
+     - The whole CI is held under 180 CPU minutes, and the startup testbench runs at its three
+       slowest corners with the reason beside the row.
+     - CPU time of the clean-clone run named in the README.
+   * - 34
+     - C-only extraction hides the DAC's own IR drops, and a missing gate-line strap changes no row.
+     - serious
+     - Not repaired yet: the DAC array is still a schematic.
+     - not yet covered.

@@ -14,7 +14,7 @@ rising clock edge, and the sequencer runs on the latch's own rdy.
 ```
                      bench source: Iin || 1 MOhm || 2 pF
                                   |
-   trim_q[4:0] > trim DAC ------> + sum (held at vcm) <--+-- Rf 40k, Cf 0.8p --+
+   trim_q[4:0] > trim DAC ------> + sum (held at vcm) <--+-- Rf 17k, Cf 1.7p --+
                  +-500 nA         |                      +-- clamps vgn, vgp --+
                                   |                                            |
    8-bit DAC <--------------------+---> (-) tia  (+) <-- vcm                   |
@@ -38,9 +38,9 @@ characteristics with their limits and worst corners, and the production trim on 
 |---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V |
 | iin | analog in | sense current, 0 to 64 uA into the pin, pin held at vcm |
-| iref | analog in | DAC reference, 2.000 uA into the pin |
+| iref | analog in | DAC reference, 8.000 uA into the pin |
 | ibias | analog in | amplifier bias, 10 uA into the pin |
-| vcm | analog in | virtual-ground reference, 0.90 V, gates only |
+| vcm | analog in | virtual-ground reference, 0.90 V, gates and 2.9 pF of decoupling only |
 | clk | in | 4 MHz, the latch decides on the rising edge |
 | rst_n | in | asynchronous reset, active low, released on the second rdy edge |
 | trim[4:0] | in | signed trim code, two's complement, +31.25 nA into the summing node per step |
@@ -56,7 +56,7 @@ The tia, preamp and latch are drawn in Magic, and every converter figure below i
 their extracted netlists (C only); the DAC array, the trim DAC and the bias cell stay schematic, as
 the specification allows, so signoff labels these rows "met on the schematic". The DNL row is the
 DAC into the extracted tia. The figures are those of the run of `.ci/run` on a clean clone of commit
-af75ec3 (`signoff run signoff/isar.toml`, SIGNOFF PASS, 32 of 32 rows met, and 3 of 3 planted faults
+3383e35 (`signoff run signoff/isar.toml`, SIGNOFF PASS, 35 of 35 rows met, and 3 of 3 planted faults
 caught). doc/datasheet.rst gives every row with its source and the run, and was made from the same
 run.
 
@@ -64,53 +64,61 @@ run.
 |---|---|---|---|
 | Codes at 12 inputs, untrimmed, tt | within 1 LSB | 0 LSB | tt |
 | Codes at 12 inputs, trimmed, five corners | within 1 LSB | 1 LSB | ss_hot_lowrc |
-| Offset after trim, 4 samples at five corners | at most 62.5 nA | 11.25 nA | tt sample 3 |
-| Offset before trim (reported) | none | 91.25 nA largest | tt sample 1, 20 samples |
-| Offset with the 27 C trim code (reported) | none | 16.25 nA largest | ss_hot_highrc sample 1, 20 samples |
+| Offset after trim, 4 samples at five corners | at most 62.5 nA | 16.25 nA | ss_hot_highrc sample 4 |
+| Offset before trim (reported) | none | 146.25 nA largest | ff_hot sample 3, 20 samples |
+| Offset with the 27 C trim code (reported) | none | 32.5 nA largest | ss_hot_lowrc sample 4, 20 samples |
 | Wrong decisions after a full-scale step | 0 | 0 | five corners |
 | Balanced decisions after a step with more than one rdy edge | 0 | 0 | five corners |
-| Loop phase margin at every crossing, clamps off, codes 0 and 255 | at least 60 deg | 83.4 deg | ss_hot_lowrc |
-| Loop gain margin, clamps off | at least 10 dB | 14.3 dB | ss_cold |
-| Loop minimum of abs(1 + L), clamps off | at least 0.7 | 0.709 | ss_cold |
-| Loop phase margin, 1 to 30 uA in a clamp | at least 45 deg | 46.4 deg | ss_hot_lowrc |
+| Residue at the strobe one clock after a DAC step, against the settled residue | at most 31.25 nA | 28.7 nA | ff_hot |
+| Start-up time from vdd at 1.70 V, rst_n released 0.5 us later | at most 10 us | 5.99 us | tt (run at tt, ss_cold, ff_hot) |
+| Loop phase margin at every crossing, clamps off, codes 0 and 255 | at least 60 deg | 75.1 deg | ss_hot_lowrc |
+| Loop gain margin, clamps off | at least 10 dB | 23.1 dB | ss_cold |
+| Loop minimum of abs(1 + L), clamps off | at least 0.8 | 0.874 | ss_cold |
+| Loop phase margin, 1 to 30 uA in a clamp | at least 55 deg | 57.9 deg | ss_hot_lowrc |
 | Clamp replica loop phase margin | at least 60 deg | 87.0 deg | ff_hot |
-| DNL over 10 samples | at most 0.5 LSB | 0.23 LSB | ss_cold sample 7 |
-| Model threshold against the transistors, 2 samples at five corners | at most 20 nA | 0.078 nA (the bench's resolution) | every run |
-| INL from the model's code density, 200 instances a run | at most 0.5 LSB | 0.27 LSB | ss_cold sample 1 |
-| Supply current over the sweep, analog | at most 800 uA | 312 uA | tt |
-| Supply current with the routed logic's 4.7 uA (8.4 uW from the flow) | at most 800 uA | 317 uA | tt |
-| Input-referred noise to 5 MHz (.noise estimate) | at most 25 nA | 17.2 nA | ss_hot_highrc |
+| DNL over 10 samples | at most 0.5 LSB | 0.14 LSB | ss_cold sample 5 |
+| Model threshold against the transistors, 2 samples at five corners | at most 20 nA | 0.23 nA | ss_hot_lowrc sample 2 |
+| INL from the model's code density, 200 instances a run | at most 0.5 LSB | 0.24 LSB | tt sample 2 |
+| Supply current over the sweep, analog | at most 800 uA | 319 uA | tt |
+| Supply current with the routed logic's 4.7 uA (8.4 uW from the flow) | at most 800 uA | 323 uA | tt |
+| Input-referred noise to 5 MHz (.noise estimate) | at most 25 nA | 17.8 nA | ss_hot_lowrc |
 | Sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus |
 | Routed logic setup and hold slack, slow hot, slow cold and fast Liberty, 5 % derate | at least 0 | 0.278 ns, 0.152 ns | flow |
 | Routed logic routing, antenna, DRC and timing violations | 0 | 0 | flow |
 
-The model testbench also gives, over its ten runs, a DNL of 0.17 to 0.47 LSB over its instances, a
-trim yield of 0.998 to 1 (the share of 1000 modelled parts within 62.5 nA after trim; the misses are
-parts whose trim scan is not monotonic because of comparator noise of 10.7 to 11.7 nA rms) and
-parameters measured on transistors of the same sample.
+The residue row, the start-up row, the kick row below and the loop rows' limits of 0.8 and 55
+degrees are the project's own, not the specification's. The model testbench also gives, over its ten
+runs, a DNL of 0.19 to 0.38 LSB over its instances, a trim yield of 0.999 to 1 (the share of 1000
+modelled parts within 62.5 nA after trim; the misses are parts whose trim scan is not monotonic
+because of comparator noise of 11.1 to 12.4 nA rms) and parameters measured on transistors of the
+same sample. Its threshold check still compares the converter with its own DC balance, so it cannot
+fail; doc/design_review.rst lists that and the model's other open findings.
 
 The block rows of the same run are met at all five corners: preamplifier gain 38.3 to 85.1 (at
 least 20) with its common mode 0.44 to 0.58 V below vdd, latch rdy counts with a clock-to-rdy delay
-of at most 4.28 ns (ss_cold, limit 5 ns), op-amp gain-bandwidth of at least 67.5 MHz, clamp rail
-margins of at least 0.160 V (ss_hot_highrc, limit 0.15 V), settling in at most 187 ns, DAC gain
-error at most 0.032 % and trim steps within 1.7 %. The drawn cells' own configurations end SIGNOFF
-PASS in the same run, with zero DRC errors, an LVS match and their locked rows on the extracted
-netlist:
+of at most 4.28 ns (ss_cold, limit 5 ns), op-amp gain-bandwidth of at least 54.8 MHz, clamp rail
+margins of at least 0.161 V (ss_hot_highrc, limit 0.15 V), settling in at most 184.5 ns, DAC gain
+error at most 0.011 %, the DAC's start-up kick at most 0.008 nA into the gate line in operation
+(limit 0.1 nA) and trim steps within 1.7 %. The drawn cells' own configurations end SIGNOFF PASS in
+the same run, with zero DRC errors, an LVS match and their locked rows on the extracted netlist:
 
 | Cell | Size | Wiring capacitance | Locked row | Worst |
 |---|---|---|---|---|
-| tia | 86 x 58 um | 381 fF | phase margin at least 60 deg | 83.0 deg |
-| preamp | 35 x 136 um | 69 fF | gain at least 20 | 38.3 |
+| tia | 91 x 61 um | 433 fF | phase margin at least 60 deg | 76.6 deg |
+| preamp | 36 x 138 um, with 2.9 pF of vcm decoupling | 239 fF | gain at least 20 | 38.3 |
 | latch | 2786 um2 | 313 fF | no wrong decision | 0 |
 | sar_logic (routed, OpenROAD) | 67 x 67 um die, 1732 um2 of cells | | slack at least 0 | 0.152 ns hold |
 
-The thinnest margins are the loop's minimum of abs(1 + L) at ss_cold and its clamped margin at
-ss_hot_lowrc. Every testbench of the analog core was also run once outside CI at the three
-crossings that the corners leave out (ff at 110 C and 1.71 V, tt at 0 C and 110 C) on commit
-2e269a3 with the extracted front end, and every row was met there; doc/design_notes.rst gives those
-runs and figures. The model and flow testbenches, and the trim through the macro's pins, were not
-run at those crossings. The routed logic was not compared against its netlist, because the stock
-flow's LVS step does not run in this installation.
+The transimpedance stage has Rf of 17 kOhm with Cf of 1.7 pF and no capacitor on the summing node,
+and the DAC's reference is 32 units on an 8 uA iref; doc/design_notes.rst gives the reasons and the
+figures before and after. The thinnest margins are the residue at the strobe at ff_hot (92 % of its
+limit, the DAC's gate line recovering after the step) and the clamped phase margin at ss_hot_lowrc.
+The block, loop, settle, start-up, noise and DNL testbenches were also run once outside CI at the
+three crossings that the corners leave out (ff at 110 C and 1.71 V, tt at 0 C and 110 C) on commit
+3383e35, and every row that they feed was met there; the offset, trimmed sweep, decision, sweep and
+model testbenches were last run at the crossings on the earlier design. doc/design_notes.rst gives
+those runs and figures. The routed logic was not compared against its
+netlist, because the stock flow's LVS step does not run in this installation.
 
 Rows that are not met or not built are listed in signoff/pending, which `make test` prints; it is
 empty.
@@ -140,8 +148,8 @@ signoff's samples.
 
 CI runs `.ci/run`, which installs make and patch where they are missing, checks for the tools,
 installs the pinned Python packages and calls `make test`. The run on a clean clone of commit
-af75ec3, with an empty HOME and the shared lock beside it, took 1227 s on 8 cores and 136.0 CPU
-minutes (133.7 user and 2.3 system). The first cut's run, of commit abe4945, took 266 CPU minutes;
+3383e35, with an empty HOME and the shared lock beside it, took 1162 s on 8 cores and 137.0 CPU
+minutes (135.8 user and 1.2 system), against a budget of 180. The first cut's run, of commit abe4945, took 266 CPU minutes;
 doc/design_notes.rst gives the CPU time of each testbench and what made them cheaper.
 
 ## Sign-off
