@@ -51,8 +51,6 @@ def netlist():
         f"* its share, varying with gate voltage. The {REFERENCE_UNITS} units average the reference's mismatch",
         "* to about 0.1 % of full scale and give the gate line a time constant of about 1 us.",
     ]
-    # Dummy units, which the layout adds around the array, tie gate, drain and source to vss, so
-    # that they add no gate capacitance to vbn and no current to any bit.
     lines += ["* Dummy units of the layout have gate, drain and source on vss, off the vbn line."]
     for index in range(REFERENCE_UNITS):
         lines.append(f"XREF{index} ref_top vbn vss dac_unit")
