@@ -7,7 +7,7 @@ vcmsrc vcmsrc 0 0.9
 rcm vcmsrc vcm 1k
 ibias vdd ibias 10u
 
-xbias vdd vss vcm ibias vbn vgn vgp dac_vbn bias
+xbias vdd vss vcm ibias vbn vgn vgp dac_vbn dac_vcas bias
 
 * DAC gate line, held by one diode-connected unit at its share of iref as the DAC reference holds it
 idacref vdd dac_vbn 250n

@@ -43,11 +43,11 @@ bt1n t1_n 0 v = v(vdd) - v(t1)
 bt0n t0_n 0 v = v(vdd) - v(t0)
 
 * Devices under test
-xdac vdd 0 sum iref b7 b6 b5 b4 b3 b2 b1 b0 b7_n b6_n b5_n b4_n b3_n b2_n b1_n b0_n vbn dac_array
+xdac vdd 0 sum iref b7 b6 b5 b4 b3 b2 b1 b0 b7_n b6_n b5_n b4_n b3_n b2_n b1_n b0_n vbn vcas dac_array
 xtrim vdd 0 sum t4 t3 t2 t1 t0 t4_n t3_n t2_n t1_n t0_n vbn iref trim_dac
 
 * Bias cell with the gate line's start-up kick, and a probe of the kick's current into the line
-xbias vdd 0 vcm ibias tia_vbn vgn vgp kick_vbn bias
+xbias vdd 0 vcm ibias tia_vbn vgn vgp kick_vbn vcas bias
 vkick kick_vbn vbn 0
 
 * Gate line impedance

@@ -9,7 +9,7 @@ vbias vdd vdd_bias 0
 vref vcm 0 0.9
 ibias vdd_bias ibias 10u
 
-xbias vdd_bias 0 vcm ibias vbn vgn vgp dac_vbn bias
+xbias vdd_bias 0 vcm ibias vbn vgn vgp dac_vbn dac_vcas bias
 
 * DAC gate line, held by one diode-connected unit at its share of iref as the DAC reference holds it
 idacref vdd dac_vbn 250n

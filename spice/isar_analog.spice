@@ -5,7 +5,7 @@
 
 * front end
 * The op-amp input and the feedback network are one net here, the summing node iin.
-xbias vdd vss vcm ibias vbn vgn vgp dac_vbn bias
+xbias vdd vss vcm ibias vbn vgn vgp dac_vbn dac_vcas bias
 xtia vdd vss vcm iin iin tia_out vbn vgn vgp tia
 xpreamp vdd vss vcm tia_out pre_p pre_n vbn preamp
 xlatch vdd vss clk_buf pre_p pre_n cmp rdy latch
@@ -33,7 +33,7 @@ xd0n d0 vss vss vdd vdd b0_n sky130_fd_sc_hd__inv_2
 xd0p b0_n vss vss vdd vdd b0 sky130_fd_sc_hd__inv_2
 
 * DAC
-xdac vdd vss iin iref b7 b6 b5 b4 b3 b2 b1 b0 b7_n b6_n b5_n b4_n b3_n b2_n b1_n b0_n dac_vbn dac_array
+xdac vdd vss iin iref b7 b6 b5 b4 b3 b2 b1 b0 b7_n b6_n b5_n b4_n b3_n b2_n b1_n b0_n dac_vbn dac_vcas dac_array
 
 * trim switch drivers
 xt4n t4 vss vss vdd vdd t4_n sky130_fd_sc_hd__inv_2

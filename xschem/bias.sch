@@ -369,3 +369,42 @@ flows into dac_vbn} 2860 -120 0 0 0.2 0.2 {}
 N 2800 -100 2820 -100 {lab=vss}
 C {lab_pin.sym} 2820 -100 2 0 {name=l33 sig_type=std_logic lab=vss}
 N 2800 -70 2800 100 {lab=dac_vbn}
+T {DAC cascode line} 3300 -560 0 0 0.3 0.3 {}
+C {iopin.sym} 3660 -200 0 0 {name=p9 lab=dac_vcas}
+N 2800 -400 3400 -400 {lab=vdd}
+N 2740 -460 3340 -460 {lab=vbp}
+C {sky130_fd_pr/pfet_01v8.sym} 3380 -300 0 0 {name=M28 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W/L 2/1: 2.5 uA} 3440 -320 0 0 0.2 0.2 {}
+N 3400 -330 3400 -400 {lab=vdd}
+N 3400 -300 3420 -300 {lab=vdd}
+N 3420 -300 3420 -330 {lab=vdd}
+N 3420 -330 3400 -330 {lab=vdd}
+N 3360 -300 3340 -300 {lab=vbp}
+N 3340 -300 3340 -460 {lab=vbp}
+N 3400 -270 3400 -200 {lab=dac_vcas}
+N 3400 -200 3400 -130 {lab=dac_vcas}
+C {sky130_fd_pr/nfet_01v8.sym} 3380 -100 0 0 {name=M29 L=2.5 W=7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W/L 7/2.5: ten DAC cascodes at ten
+units' current, so the line sits one
+cascode Vgs above the unit drains} 3140 -60 0 0 0.2 0.2 {}
+N 3360 -100 3340 -100 {lab=dac_vcas}
+N 3340 -100 3340 -200 {lab=dac_vcas}
+N 3340 -200 3400 -200 {lab=dac_vcas}
+N 3400 -100 3420 -100 {lab=vss}
+C {lab_pin.sym} 3420 -100 2 0 {name=l34 sig_type=std_logic lab=vss}
+N 3400 -70 3400 0 {lab=cas_src}
+C {lab_wire.sym} 3400 -30 0 0 {name=l38 sig_type=std_logic lab=cas_src}
+C {sky130_fd_pr/res_high_po.sym} 3400 30 0 0 {name=R4 W=0.35 L=119 model=res_high_po spiceprefix=X mult=1}
+T {0.3 V at 2.5 uA: the
+unit drain voltage} 3440 10 0 0 0.2 0.2 {}
+N 3380 30 3360 30 {lab=vss}
+C {lab_pin.sym} 3360 30 0 0 {name=l35 sig_type=std_logic lab=vss}
+N 3400 60 3400 100 {lab=vss}
+C {lab_pin.sym} 3400 100 0 0 {name=l36 sig_type=std_logic lab=vss}
+N 3400 -200 3520 -200 {lab=dac_vcas}
+N 3520 -200 3660 -200 {lab=dac_vcas}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3520 -170 0 0 {name=C6 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+T {holds the line against
+the switch nodes' steps} 3560 -150 0 0 0.2 0.2 {}
+N 3520 -140 3520 -120 {lab=vss}
+C {lab_pin.sym} 3520 -120 0 0 {name=l37 sig_type=std_logic lab=vss}
