@@ -394,8 +394,8 @@ N 3400 -100 3420 -100 {lab=vss}
 C {lab_pin.sym} 3420 -100 2 0 {name=l34 sig_type=std_logic lab=vss}
 N 3400 -70 3400 0 {lab=cas_src}
 C {lab_wire.sym} 3400 -30 0 0 {name=l38 sig_type=std_logic lab=cas_src}
-C {sky130_fd_pr/res_high_po.sym} 3400 30 0 0 {name=R4 W=0.35 L=119 model=res_high_po spiceprefix=X mult=1}
-T {0.3 V at 2.5 uA: the
+C {sky130_fd_pr/res_high_po.sym} 3400 30 0 0 {name=R4 W=0.35 L=150 model=res_high_po spiceprefix=X mult=1}
+T {0.42 V at 2.5 uA: the
 unit drain voltage} 3440 10 0 0 0.2 0.2 {}
 N 3380 30 3360 30 {lab=vss}
 C {lab_pin.sym} 3360 30 0 0 {name=l35 sig_type=std_logic lab=vss}
