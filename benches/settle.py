@@ -138,7 +138,10 @@ def number(text, pattern, what):
     found = re.search(pattern, text, re.M)
     if not found:
         raise SimulationError(f"no {what} in the output")
-    value = float(found.group(1))
+    try:
+        value = float(found.group(1))
+    except ValueError:
+        raise SimulationError(f"cannot read {what}: {found.group(1)}") from None
     if abs(value) > 100:
         raise SimulationError(f"no sample for {what}")
     return value
