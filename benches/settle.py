@@ -5,7 +5,7 @@ import re
 import subprocess
 import sys
 
-from tester import DRIVE_DELAY, FIRST_STROBE, PERIOD, ROOT, TRTOL, SimulationError, Tester, report_cpu
+from tester import DRIVE_DELAY, FIRST_STROBE, PERIOD, TRTOL, SimulationError, Tester, report_cpu
 
 from isar.transition import LSB_UA
 
@@ -16,7 +16,9 @@ ONE_STEPS = [(0, 128), (255, 128), (0, 64), (255, 64)]
 # after 0, a falling one after 255, and the paths of 85 and 170 after 0 and after 255.
 REST_CODE = 0
 RESULTS = [255, 0, 85, 255, 170, 0, 170, 255, 85]
+# The sequencer holds each result through its DONE and LOAD strobes.
 HOLD_STROBES = 2
+TRANSIMPEDANCE_CODE = 128
 
 READ_BEFORE = 1e-9
 ONE_STEP_END = FIRST_STROBE + PERIOD
@@ -62,22 +64,29 @@ def sense_ua(code):
 
 def core_lines(tester, name, dac_sources, sense_source):
     """The analog core with its trim at 0, the DAC pins and sense current from the given sources."""
-    lines = tester._circuit(name, sense_source, ["dc 0"] * 5, dac_sources)
-    return lines
+    return tester._circuit(name, sense_source, ["dc 0"] * 5, dac_sources)
 
 
 # An operating point serves as the settled value, because the clock's kick into tia_out has died
-# out by the strobe: at ff_hot it agreed within 0.07 nA with a transient held at the code.
+# out by the strobe: at ff_hot it agreed within 0.07 nA with a transient held at the code. The
+# transimpedance is taken at mid-scale only, because it varied by 0.03 % over the codes.
 def static_deck(tester, codes):
-    """Settled residue and transimpedance at each code, from operating points."""
+    """Transimpedance at mid-scale and the settled output at each code, from operating points."""
     lines = core_lines(tester, "settle static", ["dc 0"] * 8, "dc 0")
     lines += [".control", "set num_threads=1", "save v(xcore.tia_out)", *CONSTANTS]
+
+    def set_code(code):
+        return [f"alter vd{bit} dc = {(code >> bit & 1) * tester.vdd:g}" for bit in range(8)]
+
+    sense = sense_ua(TRANSIMPEDANCE_CODE) * 1e-6
+    lines += set_code(TRANSIMPEDANCE_CODE)
+    for name, level in (("low", sense - 0.1e-6), ("high", sense + 0.1e-6)):
+        lines += [f"alter isense dc = {level:.6e}", "op", f"let {name} = v(xcore.tia_out)"]
+    lines.append("echo \"transimpedance: $&low $&high\"")
     for code in codes:
-        sense = sense_ua(code) * 1e-6
-        lines += [f"alter vd{bit} dc = {(code >> bit & 1) * tester.vdd:g}" for bit in range(8)]
-        for name, level in (("low", sense - 0.1e-6), ("high", sense + 0.1e-6), ("settled", sense)):
-            lines += [f"alter isense dc = {level:.6e}", "op", f"let {name} = v(xcore.tia_out)"]
-        lines.append(f"echo \"static {code}: $&low $&high $&settled\"")
+        lines += set_code(code)
+        lines += [f"alter isense dc = {sense_ua(code) * 1e-6:.6e}", "op", "let settled = v(xcore.tia_out)",
+                  f"echo \"static {code}: $&settled\""]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -153,26 +162,20 @@ def main():
         codes, labels = conversion_codes()
         judged = sorted(set(codes[HOLD_STROBES:]) | {target for _, target in ONE_STEPS})
 
-        # settled residue and transimpedance at every code that a strobe judges
+        # settled output at every code that a strobe judges
         text = run(tester, "static", static_deck(tester, judged))
-        settled, transimpedance = {}, {}
-        for code in judged:
-            found = re.search(rf"(?m)^static {code}: (\S+) (\S+) (\S+)$", text)
-            if not found:
-                raise SimulationError(f"no settled residue at code {code}")
-            low, high, value = (float(part) for part in found.groups())
-            if abs(value) > 100:
-                raise SimulationError(f"no settled sample at code {code}")
-            settled[code], transimpedance[code] = value, (low - high) / 0.2e-6
-        print(f"settle: transimpedance {min(transimpedance.values()) / 1e3:.3f} to "
-              f"{max(transimpedance.values()) / 1e3:.3f} kOhm over {len(judged)} codes")
+        low = number(text, r"^transimpedance: (\S+) \S+$", "the output below mid-scale")
+        high = number(text, r"^transimpedance: \S+ (\S+)$", "the output above mid-scale")
+        transimpedance = (low - high) / 0.2e-6
+        settled = {code: number(text, rf"^static {code}: (\S+)$", f"the settled output at code {code}") for code in judged}
+        print(f"settle: transimpedance {transimpedance / 1e3:.3f} kOhm at code {TRANSIMPEDANCE_CODE}")
 
         # one step from rest
         worst_step = 0.0
         text = run(tester, "steps", one_step_deck(tester))
         for start, target in ONE_STEPS:
             stepped = number(text, rf"^step {start} {target}: (\S+)$", f"step {start} to {target}")
-            error = (settled[target] - stepped) / transimpedance[target] * 1e9
+            error = (settled[target] - stepped) / transimpedance * 1e9
             print(f"step_{start}_to_{target}_na = {error:.3f}")
             worst_step = max(worst_step, abs(error))
 
@@ -182,7 +185,7 @@ def main():
         for strobe in range(HOLD_STROBES, len(codes)):
             value = number(text, rf"^strobe{strobe}\s*=\s*(\S+)", f"strobe {strobe}")
             code = codes[strobe]
-            error = (settled[code] - value) / transimpedance[code] * 1e9
+            error = (settled[code] - value) / transimpedance * 1e9
             print(f"{labels[strobe]}: code {code}, residue error {error:+.2f} nA")
             if abs(error) > worst_conversion:
                 worst_conversion, worst_label = abs(error), labels[strobe]
