@@ -25,6 +25,7 @@ DRIVE_DELAY = 5e-9
 MAX_STEP = 5e-9
 SCAN_STROBES = 2
 SESSION_STROBES = 400
+RESET_FALL = 20e-9
 RESET_RELEASE = 60e-9
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CELLS = ["bias", "tia", "preamp", "latch", "dac_unit", "trim_dac"]
@@ -137,7 +138,10 @@ class Tester:
             *self.deck_head(f"isar macro {name}"),
             self.macro_include(),
             *self._sources(sense),
-            f"vrst rstsrc 0 pwl(0 0 {RESET_RELEASE:g} 0 {RESET_RELEASE + 1e-9:g} {self.vdd})",
+            # rst_n falls before its release, because the logic's reset acts on an edge in Icarus,
+            # and a rst_n that is low from the start would leave the flops unknown.
+            f"vrst rstsrc 0 pwl(0 {self.vdd} {RESET_FALL:g} {self.vdd} {RESET_FALL + 1e-9:g} 0 "
+            f"{RESET_RELEASE:g} 0 {RESET_RELEASE + 1e-9:g} {self.vdd})",
             "rrst rstsrc rst_n 1k",
             f"vtest testsrc 0 {self.vdd}",
             "rtest testsrc test 1k",
