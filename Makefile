@@ -9,7 +9,7 @@ LOGIC := build/rtl/sar_logic.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEED ?= 7
 
-.PHONY: all netlists logic layout generated typ corners trim model flow flow_picture layout_pictures datasheet test pending clean
+.PHONY: all netlists logic layout generated typ corners trim normal_offset model flow flow_picture layout_pictures datasheet test pending clean
 
 all: netlists logic layout
 
@@ -58,6 +58,10 @@ corners: all
 
 trim: all
 	python3 benches/offset.py --trim-only --corner tt --seed $(SEED)
+
+# mid-scale threshold in normal conversion after a conversion at code 0 and at 255, against the trim
+normal_offset: all
+	python3 benches/normal_offset.py --corner tt --seed $(SEED)
 
 # error and noise model at tt, with its plots for the datasheet
 model: all
