@@ -2,11 +2,12 @@ isar power-up
 .include $ROOT/spice/isar.spice
 
 * supply ramp and its crossing of 1.70 V
-.param t0 = {2u * 1.70 / vdd}
-vdd vdd 0 pwl(0 0 2u {vdd})
+.param supply_ramp = 2u
+.param t0 = {supply_ramp * 1.70 / vdd}
+vdd vdd 0 pwl(0 0 {supply_ramp} {vdd})
 vss vss 0 0
 
-* references, final before t0
+* references, final before t0 unless reference_ramp is set to supply_ramp
 vcmsrc vcmsrc 0 pwl(0 0 1.5u 0.9)
 rcm vcmsrc vcm 1k
 iref vdd iref pwl(0 0 1.5u 8u)
@@ -54,11 +55,28 @@ rtrim0 trimsrc trim0 1k
 rtrim_we trimsrc trim_we 1k
 rtest trimsrc test 1k
 
+* ramp times for the control section
+.param reference_ramp = 1.5u
+.csparam reference_ramp = {reference_ramp}
+.csparam run_end = {supply_ramp + 20u}
+
 xdut vdd vss iin iref ibias vcm clk rst_n trim4 trim3 trim2 trim1 trim0 trim_we test
 + decision code7 code6 code5 code4 code3 code2 code1 code0 eoc isar
 
 .control
 echo "startup: supply ramp, reset release and conversions to t0 + 20 us"
+
+* move the reference ramps to reference_ramp
+* The sources keep 1.5u as a literal, because a parameter rounds it one bit low and moves the
+* last printed digits of the default run.
+if abs(reference_ramp - 1.5u) > 1p
+  alter @vcmsrc[pwl] = [ 0 0 $&reference_ramp 0.9 ]
+  alter @iref[pwl] = [ 0 0 $&reference_ramp 8u ]
+  alter @ibias[pwl] = [ 0 0 $&reference_ramp 10u ]
+  alter @vreturn[pwl] = [ 0 0 $&reference_ramp 0.9 ]
+  echo "references ramped over $&reference_ramp s"
+end
+
 let load0 = @vload0[dc]
 let inputs = vector(8)
 let inputs[0] = 200.5
@@ -71,7 +89,7 @@ let inputs[6] = 243.5
 let inputs[7] = 218.5
 save v(vdd) v(eoc) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(xdut.xanalog.dac_vbn) v(iref)
-tran 0.5n 22u 0 2n
+tran 0.5n $&run_end 0 2n
 
 * find t0 and the conversions that end by t0 + 20 us
 let t0 = -1
@@ -99,7 +117,8 @@ end
 * last time the gate line is 0.3 mV or more from its value at the end of the run
 * 0.3 mV on the units' gates is about 0.4 % of the DAC current.
 let vbn_end = -1
-meas tran vbn_end find v(xdut.xanalog.dac_vbn) at=21.99u
+let end_at = run_end - 10n
+meas tran vbn_end find v(xdut.xanalog.dac_vbn) at=$&end_at
 if vbn_end < 0
   echo "startup: no gate line voltage at the end of the run"
   quit 1
