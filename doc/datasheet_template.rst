@@ -313,8 +313,8 @@ converter is taken from a .noise analysis of the front end around its operating 
      - {replica_phase_margin_where}
      - {replica_phase_margin_source}
      - {replica_phase_margin_status}
-   * - Residue at the strobe one clock after a DAC step from code 0 or 255 to code 128 or 64,
-       against the settled residue
+   * - Residue at every strobe of whole conversions from codes 0 and 255 and of the paths of 85.5
+       and 170.5 LSB after each, and one clock after a step from rest, against the settled residue
      - {settling_limit}
      - {settling_worst}
      - {settling_where}
@@ -668,11 +668,12 @@ against the 30 MHz per stage that the block needs.
 
 The loop's own rows hold the minimum of abs(1 + L) to 0.8 and the phase margin with current in a
 clamp to 55 degrees. The thinner of the two is the clamped margin, {phase_margin_clamped_worst} at
-{phase_margin_clamped_where}. The residue at the strobe after a DAC step is {settling_worst} at
-{settling_where} against 31.25 nA. It is the DAC's and not the loop's: in a run by hand of that
-corner's testbench deck, 245 ns after the step from code 0 to code 128 the summing node was within
-1 uV of its settled value and the unit gate line 61 uV below it, which the reference restores with a
-time constant of about 1 us.
+{phase_margin_clamped_where}. The residue at the strobe, over whole conversions and after steps
+from rest, is {settling_worst} at {settling_where} against 31.25 nA. The DAC's cascodes take their
+gate from a line of their own in the bias cell, so a bit that switches leaves the units' gate line
+alone. With the cascodes on the iref net, as before, the droops of the bits that turn on added up
+over a conversion, and the same testbench gave 60.3 nA at ff_hot (design notes, "DAC current droops
+through a conversion").
 
 The trim is made at one temperature. A code found at 27 C leaves up to {offset_trimmed_27c_worst} at
 {offset_trimmed_27c_where}, and no two-temperature trim for drift is provided.

@@ -707,6 +707,138 @@ Planted fault in the unit sink leaves the kick on
    caught by its row, and rows dac_gain_error and dac_startup_kick_off fail with it. Any change to the
    unit's size must be made to the detector too.
 
+DAC current droops through a conversion
+   Each bit that switches moves its switch node, the cascode's drain, between the summing node's
+   level and vdd less a switch's Vgs. With the cascode gates on the iref net, the step coupled
+   through each cascode's gate-drain capacitance into that net, and from there through the bias
+   resistor onto the unit gate line, which the reference restores with a time constant of about
+   1 us. The droops of the bits that turn on in one conversion therefore added up. The settle
+   testbench now drives whole conversions (see "Settle testbench over whole conversions"), and on
+   commit f55ebd3, the design before the change, it reproduced the shortfall that the review had
+   found outside the project. The climbing conversion from rest at code 0 gave, at each strobe, the
+   residue error below (positive where the DAC current is short). These are runs by hand with
+   ``signoff sim signoff/isar.toml settle --corner ff_hot`` and ``--corner tt`` on f55ebd3 and on
+   db7aab1, the design after the change.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Trial code
+        - ff_hot, f55ebd3
+        - ff_hot, db7aab1
+        - tt, f55ebd3
+        - tt, db7aab1
+      * - 128
+        - +28.96 nA
+        - +6.53 nA
+        - +13.03 nA
+        - +2.53 nA
+      * - 192
+        - +53.91 nA
+        - +7.66 nA
+        - +23.58 nA
+        - +2.82 nA
+      * - 224
+        - +60.34 nA
+        - +4.09 nA
+        - +25.66 nA
+        - +1.38 nA
+      * - 240
+        - +56.42 nA
+        - +0.25 nA
+        - +23.18 nA
+        - -0.09 nA
+      * - 248
+        - +49.11 nA
+        - -2.30 nA
+        - +19.59 nA
+        - -1.12 nA
+      * - 252
+        - +41.17 nA
+        - -3.63 nA
+        - +15.88 nA
+        - -1.61 nA
+      * - 254
+        - +33.73 nA
+        - -4.11 nA
+        - +12.63 nA
+        - -1.77 nA
+      * - 255
+        - +27.27 nA
+        - -4.04 nA
+        - +9.90 nA
+        - -1.70 nA
+      * - worst over all strobes
+        - 60.34 nA
+        - 8.98 nA
+        - 25.66 nA
+        - 3.36 nA
+      * - worst step from rest
+        - 28.68 nA
+        - 4.87 nA
+        - 11.83 nA
+        - 1.40 nA
+
+   The steps from rest alone read 28.7 nA at ff_hot before the change, under the row's 31.25 nA,
+   while the conversion read 60.3 nA. doc/design_notes_dac_line.png shows dac_vbn and the residue
+   error through that conversion at ff_hot before and after, drawn by ``python3 doc/dac_line_plot.py``
+   from the two runs' folders.
+
+   .. image:: design_notes_dac_line.png
+
+Cascode gate line of its own
+   The bit cascodes and the reference cascode now take their gate from dac_vcas, which the bias cell
+   makes. A 2/1 pfet on the PMOS reference line (vbp) feeds 2.5 uA into a diode-connected 7/2.5 nfet,
+   ten cascodes' width at ten units' current, whose source sits on a 150 um res_high_po resistor
+   (0.42 V at 2.5 uA), and about 1.8 pF of MIM (30 by 30 um) holds the line to vss. Every cascode runs at
+   the replica's current density and body voltage, so the unit drains sit one cascode Vgs below the
+   line, at the resistor's drop, in the reference and in every bit alike. A switch node's step now
+   lands on that line, which the replica restores without touching the unit gate line. The iref net
+   keeps the gate line's resistor, which holds the iref pin about 0.37 V above the gate line, and the
+   trim DAC's cascode gates, whose switches move only when the trim code changes. No device stands
+   between the reference's gate and the units' gates, and no capacitance was added to the gate line.
+
+Reference cascode left on the iref net
+   A version with only the bit cascodes on dac_vcas and the reference cascode on the iref net put
+   the reference units and the bit units at different drain voltages, 0.28 against 0.34 V at ff_hot,
+   and the DAC testbench gave a gain error of 0.38 % at ff_hot and 0.22 % at tt against the limit of
+   0.1 % (runs by hand of the DAC testbench on a copy of commit 33d0dea). The units' current moves
+   about 0.06 % per 10 mV of drain voltage, so the reference cascode shares the line.
+
+Cascode line noise with the unit drains at 0.34 V
+   The first line had a 119 um resistor, which put the unit drains at 0.34 V. The settle testbench
+   gave 12.1 nA at ff_hot, but the noise row rose from 17.8 to 18.8 nA at ss_hot_lowrc, and the
+   start-up row from 5.8 to 8.3 us at ff_hot (commit 33d0dea, runs by hand of the noise and startup
+   testbenches). An AC source in series with the line showed why: the DAC current followed the line
+   by 24 nA per mV above 250 kHz at ss_hot_lowrc, where the units sat at 0.29 V, close to the edge
+   of saturation, and the line's own noise reached the summing node (402 uV rms to 5 MHz, falling as
+   the square root of frequency from 3.7 uV per root hertz at 1 kHz). On power-up the line rose slower than the
+   gate line at ff_hot, the reference cascode starved, and the gate line overshot by 27 mV before it
+   settled. A larger current made it worse in .noise runs, 25.3 nA at 5 uA and 39.4 nA at 10 uA with
+   the resistor scaled to keep its drop, because the mirror gave less than its ratio and the unit
+   drains fell (0.22 V at 10 uA). A PMOS mirror of the line's own gave 26.6 nA. A larger capacitor helped the noise (17.5 nA with
+   60 by 60 um) but slowed the line and raised the settle testbench's figure to 14.7 nA at ff_hot.
+   The remedy was to raise the unit drains.
+
+Unit drains at 0.50 V starve the reference cascode
+   With a 178 um resistor the unit drains sat at 0.50 V. Noise fell to 17.75 nA, the start-up row
+   returned to 5.8 to 6.0 us and the settle testbench gave 10.3 nA at ff_hot, but the DAC's gain
+   error rose to 0.080 % at ff_hot against the limit of 0.1 %. The reference cascode's drain is the
+   gate line, 0.555 V at ff_hot, so at 0.50 V on its source it was in the triode region and the
+   reference units sat lower than the bit units. Runs of the DAC testbench with 135, 150 and 160 um
+   gave 0.012, 0.019 and 0.030 % at ff_hot, and .noise at ss_hot_lowrc gave 18.1 and 17.9 nA at 135
+   and 150 um. The resistor is 150 um, for 0.42 V on the unit drains, which leaves the reference
+   cascode about 0.13 V of drain-source voltage at ff_hot. A .noise run with 150 um gave 17.88 nA at
+   ss_hot_lowrc, and on commit db7aab1 the start-up testbench gave 5.83 to 5.99 us at tt, ss_cold
+   and ff_hot and the settle testbench 8.98 nA at ff_hot and 3.36 nA at tt.
+
+Planted fault: bit cascodes left on the iref net
+   The planted fault dac_cascode_on_iref leaves the bit cascodes' gates on the iref net, the slip of
+   a connection of the fix, while the reference cascode takes dac_vcas. On a patched copy of commit
+   db7aab1, ``signoff sim -j 5 signoff/isar.toml settle`` at the five corners gave 60.87 nA at ff_hot
+   over whole conversions, against 31.25 nA, while the steps from rest stayed at or below 29.21 nA at
+   every corner (ff_hot), so the steps alone would not catch it.
+
 Layout
 ------
 
@@ -850,6 +982,25 @@ Loop gain reference phase
    The first loop bench started at 10 kHz, where the 1 MOhm and 2 pF of the source already take 39
    degrees, and took the margin against that phase. The sweep now starts at 1 Hz and the margin is
    read at the last 0 dB crossing.
+
+Settle testbench over whole conversions
+   benches/settle.py drives the analog core's DAC pins 5 ns after each strobe, as the sequencer
+   does, through nine conversions in one transient from rest at code 0: up to 255, down to 0, 85,
+   255, 170, 0, 170, 255 and 85. Each conversion's result is the history of the next, so the chain
+   holds the climbing conversion after 0, the falling one after 255, and the paths of 85.5 and 170.5
+   LSB after a conversion at 0 and after one at 255, with every bit decided both ways. Each result is
+   held for the DONE and LOAD strobes. The sense current follows each trial code half an LSB above
+   it, stepping with the pins, so that the stage stays linear and the residue at each strobe shows
+   the DAC's own error. That residue, 1 ns before each strobe, is compared with the settled output
+   at the same code and current from an operating point, and referred to the input through the
+   transimpedance at mid-scale. The four steps from rest of the first version, from codes 0 and 255
+   to codes 128 and 64 with the input half an LSB above the target, stay in the same figure.
+
+   An operating point agreed within 0.07 nA with a transient held at the code for one clock at all
+   28 codes at ff_hot, and the transimpedance varied by 0.03 % over the codes, so the settled values
+   come from one operating point per code. The chain runs with a 5 ns maximum step, which gave every
+   strobe within 0.15 nA of a 1 ns step at ff_hot; the steps from rest keep 1 ns, because they settle
+   from the clamps. A run takes about 150 to 190 CPU-s, against about 25 for the steps alone.
 
 Trim register and test mode
 ---------------------------

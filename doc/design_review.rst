@@ -398,3 +398,85 @@ those of the CI run named in the README unless a row says otherwise.
      - serious
      - Not repaired yet: the DAC array is still a schematic.
      - not yet covered.
+
+Findings of the review of the start-up and margins repairs and of the plan for the hard macro
+---------------------------------------------------------------------------------------------
+
+The repaired converter was read as analog design, with runs outside the project on the extracted
+front end (35 to 37). The plan for the DAC repair and the hard macro was then read against the
+specification, the findings and the locked limits, by hand calculation only (38 to 41). The covering
+runs are those of the CI run named in the README unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 26 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 35
+     - Every bit that switched moved its switch node by a few hundred millivolts, and the step
+       coupled through the cascode's gate-drain capacitance into the iref net, which fed the unit
+       gate line through the bias resistor. The line recovers in about 1 us, so the droops of a
+       conversion added up: in a conversion climbing from code 0 the DAC was 28.96, 53.91, 60.34,
+       56.42 and 27.27 nA short at trial codes 128, 192, 224, 240 and 255 at ff_hot (13.03, 23.58,
+       25.66, 23.18 and 9.90 nA at tt), while the settling row, which stepped once from rest, read
+       28.7 nA.
+     - serious
+     - The bit cascodes and the reference cascode take their gate from vcas, a line of their own
+       made in the bias cell by a cascode replica at the cascodes' current density over a 0.42 V
+       resistor drop, with about 1.8 pF of MIM to vss. The iref net now feeds only the gate line's
+       resistor and the trim DAC's cascodes, and the unit drains sit at about 0.42 V in place of
+       0.28 to 0.33 V. The same climbing conversion gives 6.53, 7.66, 4.09, 0.25 and -4.04 nA at
+       ff_hot (2.53, 2.82, 1.38, -0.09 and -1.70 nA at tt).
+     - settle testbench over whole conversions (from codes 0 and 255, the paths of 85.5 and 170.5
+       LSB after conversions at 0 and at 255, and the steps from rest), row settling (31.25 nA)
+       at five corners on the extracted front end; planted fault dac_cascode_on_iref, which that
+       row catches and the steps from rest alone do not. Before and after runs by hand of commits
+       f55ebd3 and db7aab1 (design notes, "DAC current droops through a conversion").
+   * - 36
+     - The DAC array is still a schematic with 2 fF estimated on each switch node, and about 0.8 nA
+       per fF of coupling from the bit-7 switch node into the iref net would have used up the old
+       margin.
+     - serious
+     - The fix of finding 35 moves that coupling onto vcas, which is held by the replica and its
+       capacitor. The drawn DAC's extracted coupling is not in any row yet.
+     - not yet covered for the drawn DAC, which is not drawn.
+   * - 37
+     - The datasheet asked for iref, ibias and vcm at their final values by t0, while every
+       conversion from the first after reset was right with all of them ramped with the supply and
+       with a 20 us supply ramp.
+     - minor
+     - The datasheet states the power-up conditions that were run: the start-up testbench's case
+       and the cases run by hand, each with its run.
+     - startup row (10 us) at tt, ss_cold and ff_hot; runs by hand named in the datasheet's
+       power-up section.
+   * - 38
+     - The macro row as first planned (three inputs within 1 LSB) passed a crossed or dead low bit,
+       never exercised the trim path, and simulated a netlist other than the one LVS matches.
+     - serious
+     - Not repaired yet: the locked row macro_codes asks every code exact at 84.5, 85.5, 170.5 and
+       250.5 LSB; the macro is not assembled.
+     - not yet covered.
+   * - 39
+     - More capacitance on the gate line is no remedy for the droop: the droops add up, and the
+       line would need about 2.85 times its 110 pF, which puts the start-up past its row.
+     - serious
+     - The charge is kept off the gate line (finding 35); no capacitance was added to it.
+     - settling row over whole conversions; startup row.
+   * - 40
+     - The macro row's CPU was underestimated: the logic as transistors makes the extracted macro
+       about 2.9 times the analog core, about 5 CPU minutes a corner.
+     - medium
+     - Not repaired yet: the macro row is to run at ss_cold and ff_hot only, with its CPU in the
+       design notes' table.
+     - not yet covered.
+   * - 41
+     - The loop testbench breaks the loop at the tia's input, which in the macro is one net with
+       the summing node, so no testbench can run the loop on the flat extracted macro.
+     - minor
+     - Not repaired yet: a command testbench is to take the summing node's capacitance from the
+       extracted macro and rerun the loop testbench with it.
+     - not yet covered.
