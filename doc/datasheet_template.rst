@@ -129,13 +129,35 @@ Power-up
 The DAC's 287 unit devices share one gate line of about 110 pF, which the 32-unit reference holds
 with a time constant of about 1 us. On power-up a self-timed kick in the bias cell charges the line
 from ibias until a unit on it would carry about 200 nA, and then turns off, so it draws no current
-from the line in operation. iref, ibias and vcm must be at their final values by the time vdd
-reaches 1.70 V (t0), and clk may run from the start of the supply ramp. Release rst_n at least
-0.5 us after t0. The start-up time is then at most {startup_worst} ({startup_where}, the slowest of tt, ss_cold
-and ff_hot, where it is judged; the hot slow corners start in about 3.4 us). It runs from t0
-to the eoc of the first conversion after which every conversion is within 1 LSB, with the supply
-ramped from 0 over 2 us and the input changed every conversion within 200.5 to 250.5 LSB. Codes of
-earlier conversions are wrong and must be discarded.
+from the line in operation. clk may run from the start of the supply ramp. Release rst_n at least
+0.5 us after vdd reaches 1.70 V (t0). The start-up time runs from t0 to the eoc of the first
+conversion after which every conversion is within 1 LSB, with the input changed every conversion
+within 200.5 to 250.5 LSB. Codes of earlier conversions are wrong and must be discarded. These
+power-up conditions were run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 36
+
+   * - Supply and references
+     - Start-up time
+     - Run
+   * - vdd from 0 over 2 us; vcm, iref, ibias and the source from 0 over the first 1.5 us
+     - at most {startup_worst} ({startup_where})
+     - startup row at tt, ss_cold and ff_hot, {run}
+   * - vdd from 0 over 2 us; vcm, iref, ibias and the source rising in proportion to vdd, so that
+       they are final only at the end of the ramp, after t0
+     - 5.99, 5.89 and 5.83 us at tt, ss_cold and ff_hot
+     - by hand on commit fc8dcc8, ``signoff sim -j 3 signoff/isar.toml startup --corner
+       tt,ss_cold,ff_hot --at reference_ramp=2u``
+   * - vdd from 0 over 20 us; vcm, iref, ibias and the source rising in proportion to vdd
+     - 3.49, 3.50 and 5.89 us at tt, ss_cold and ff_hot
+     - by hand on commit fc8dcc8, the same with ``--at supply_ramp=20u --at reference_ramp=20u``
+
+So iref, ibias and vcm may ramp with vdd, and they need not be final by t0. With the 20 us ramp at
+ff_hot the first conversion read 208 for 200.5 LSB, because the gate line was still 12 mV below its
+final value at t0, and every later one was right. A dip of vdd without a reset was not run in the
+project.
 
 Operating conditions
 --------------------
@@ -535,6 +557,15 @@ corner lay between {offset_post27_least} and {offset_post27_greatest} nA.
    Signed offset of each mismatch sample before trim, after trim at the corner, and with the code of a
    27 C trim, with the limit of 62.5 nA, from {run}.
 
+The trim runs in test mode, where the DAC holds code 128 and never steps. In normal conversion the
+DAC steps through the trial codes, and the mid-scale threshold is the input at which the MSB decision
+flips. In a run by hand at tt on one mismatch sample (seed 7, all cells on their schematics, commit
+a115e1b, ``make normal_offset``, 554 CPU-s), the sample trimmed to code -4 with an offset of +13.75
+nA in test mode. Its MSB decision in normal conversion flipped at +11.41 nA after a conversion at code
+0 and at +12.97 nA after one at full scale, each found by bisecting the input of a conversion that
+followed a history conversion, to 0.5 nA. The test-mode figure comes from the trim's 3 nA bracket, so
+the three agree within its resolution.
+
 Stability and recovery
 ----------------------
 
@@ -669,7 +700,10 @@ against the 30 MHz per stage that the block needs.
 The loop's own rows hold the minimum of abs(1 + L) to 0.8 and the phase margin with current in a
 clamp to 55 degrees. The thinner of the two is the clamped margin, {phase_margin_clamped_worst} at
 {phase_margin_clamped_where}. The residue at the strobe, over whole conversions and after steps
-from rest, is {settling_worst} at {settling_where} against 31.25 nA. The DAC's cascodes take their
+from rest, is {settling_worst} at {settling_where} against 31.25 nA. At the slow corners with high
+passives the worst value comes from the step from rest at code 255 to code 64, which is the loop's
+recovery from its largest clamp current, and the strobes of whole conversions stay lower at every
+corner (design notes, "Steps from rest now set the settling row"). The DAC's cascodes take their
 gate from a line of their own in the bias cell, so a bit that switches leaves the units' gate line
 alone. With the cascodes on the iref net, as before, the droops of the bits that turn on added up
 over a conversion, and the same testbench gave 60.3 nA at ff_hot (design notes, "DAC current droops

@@ -10,16 +10,15 @@ figures that stand now are those of the CI run named in the README.
 CPU time of the testbenches
 ---------------------------
 
-Each ngspice run uses one thread. The whole run of ``.ci/run`` on a clean clone of commit 3383e35,
-with an empty HOME, took 1162 s on 8 cores and 137.0 CPU minutes (135.8 user and 1.2 system, from
-``time``) on an otherwise idle machine, against the budget of 180 CPU minutes. The run of commit
-14100d4, with the same testbenches and a tia configuration that could not simulate its testbench,
-took 125.2. The run of commit af75ec3, before the start-up and settle testbenches, the 32-unit
-reference and the new compensation, took 136.0; whole-run CPU times here vary by about 20 %. The
-command testbenches except flow print the CPU time of their own simulations, and the table gives
-those figures of the run of commit 3383e35; for the deck testbenches and flow it gives the time from
-the first to the last file written in each run folder under build/signoff/isar/spec, which with
-every core busy is close to, and no less than, the CPU time.
+Each ngspice run uses one thread. The whole run of ``.ci/run`` on a clean clone of commit 14278c4,
+with an empty HOME, took 1492 s on 8 cores and 144.6 CPU minutes (142.5 user and 2.1 system, from
+``time``), against the budget of 180 CPU minutes. The run of commit 3383e35, before the settle
+testbench took whole conversions, took 137.0, and the run of commit af75ec3, before the start-up and
+settle testbenches, 136.0; whole-run CPU times here vary by about 20 %. The command testbenches
+except flow print the CPU time of their own simulations, and the table gives those figures of the
+run of commit 14278c4; for the deck testbenches and flow it gives the time from the first to the last
+file written in each run folder under build/signoff/isar/spec, which with every core busy is close
+to, and no less than, the CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -30,66 +29,70 @@ every core busy is close to, and no less than, the CPU time.
      - Total
    * - offset
      - 20
-     - 68 to 181 CPU-s
-     - 46.1 min
+     - 52 to 156 CPU-s
+     - 37.1 min
    * - sweep_trim
      - 5
-     - 240 to 267 CPU-s
-     - 20.8 min
-   * - decision
-     - 5
-     - 122 to 156 CPU-s
-     - 11.7 min
-   * - model
-     - 10
-     - 53 to 66 CPU-s
-     - 9.6 min
-   * - loop
-     - 5
-     - 98 to 138 s
-     - 9.5 min
-   * - startup
-     - 3
-     - 169 to 178 s
-     - 8.6 min
-   * - sweep
-     - 1
-     - 280 s
-     - 4.7 min
-   * - tia
-     - 5
-     - 42 to 50 s
-     - 3.8 min
-   * - dac
-     - 5
-     - 10 to 71 s
-     - 3.8 min
-   * - dnl
-     - 20
-     - 10 to 12 s
-     - 3.6 min
-   * - flow
-     - 1
-     - 144 s
-     - 2.4 min
+     - 200 to 224 CPU-s
+     - 17.9 min
    * - settle
      - 5
-     - 23 to 26 s
-     - 2.0 min
+     - 149 to 184 CPU-s
+     - 13.5 min
+   * - decision
+     - 5
+     - 110 to 118 CPU-s
+     - 9.5 min
+   * - loop
+     - 5
+     - 91 to 117 s
+     - 8.6 min
+   * - model
+     - 10
+     - 46 to 55 CPU-s
+     - 8.3 min
+   * - startup
+     - 3
+     - 155 to 163 s
+     - 8.0 min
+   * - sweep
+     - 1
+     - 230 s
+     - 3.8 min
+   * - tia
+     - 5
+     - 41 to 50 s
+     - 3.7 min
+   * - dac
+     - 5
+     - 10 to 68 s
+     - 3.7 min
+   * - dnl
+     - 20
+     - 10 to 13 s
+     - 3.7 min
+   * - flow
+     - 1
+     - 142 s
+     - 2.4 min
    * - latch, preamp, bias, noise
      - 5 each
-     - 10 to 11 s, and under 3 s
+     - 9 to 11 s, and under 2 s
      - 1.1 min
    * - logic
      - 1
      - under 1 s
      - under 0.1 min
 
-The three planted faults took 113 s of wall time in the same run (signoff's faults check). The
-start-up testbench is the largest new cost, a 22 us macro transient at each of its three corners.
-The loop testbench grew from 89 to 112 s a run because it now sweeps the residue 80 uA past balance
-(see "Loop testbench sweep past full scale"), and the DAC testbench from 3 to 4 s to up to 71 s,
-because the kick's switch makes its DC sweep step gmin at some corners.
+The four planted faults took 463 s of wall time in the same run (signoff's faults check), against
+113 s for three before: the new fault dac_cascode_on_iref reruns the settle testbench at the five
+corners, about 13 minutes of CPU. The settle testbench grew from 23 to 26 s a run to 149 to 184 s,
+because it now runs nine whole conversions (92 strobes) beside its steps from rest. Its settled
+values come from operating points and its transimpedance from mid-scale only, which took about a
+fifth off a run (see "Settle testbench over whole conversions"). The start-up testbench is a 22 us
+macro transient at each of its three corners. The loop testbench sweeps the residue 80 uA past
+balance (see "Loop testbench sweep past full scale"), and the DAC testbench takes up to 68 s where
+the kick's switch makes its DC sweep step gmin.
 
 The configurations of the drawn tia, preamp and latch add their DRC, LVS and extraction (seconds)
 and their block rows at five corners (53 s, 10 s and under 10 s of wall time for the three runs of
@@ -781,8 +784,9 @@ DAC current droops through a conversion
 
    The steps from rest alone read 28.7 nA at ff_hot before the change, under the row's 31.25 nA,
    while the conversion read 60.3 nA. doc/design_notes_dac_line.png shows dac_vbn and the residue
-   error through that conversion at ff_hot before and after, drawn by ``python3 doc/dac_line_plot.py``
-   from the two runs' folders.
+   error through that conversion at ff_hot, before (the run by hand of f55ebd3) and after (the CI run
+   of commit 14278c4, which gave the same figures as the run by hand of db7aab1), drawn by
+   ``python3 doc/dac_line_plot.py`` from the two runs' folders.
 
    .. image:: design_notes_dac_line.png
 
@@ -831,6 +835,31 @@ Unit drains at 0.50 V starve the reference cascode
    cascode about 0.13 V of drain-source voltage at ff_hot. A .noise run with 150 um gave 17.88 nA at
    ss_hot_lowrc, and on commit db7aab1 the start-up testbench gave 5.83 to 5.99 us at tt, ss_cold
    and ff_hot and the settle testbench 8.98 nA at ff_hot and 3.36 nA at tt.
+
+Steps from rest now set the settling row
+   In the CI run of commit 14278c4 the settling row's worst figure is 26.71 nA at ss_hot_highrc and
+   16.57 nA at ss_cold, both on the step from rest at code 255 to code 64 with the input at 64.5 LSB,
+   while every strobe of the whole conversions stays at or below 8.98 nA (ff_hot). That step starts
+   from the largest clamp current of the four, and its residue is the loop's recovery from the
+   clamp: a run by hand of the CI run's deck at ss_hot_highrc with 1 uF on dac_vbn and on dac_vcas,
+   which freezes both lines, moved the stepped output by 5 uV, 0.3 nA. With the cascodes on the iref
+   net the same step gave 22.2 nA (CI run of 3383e35) and 22.0 nA with the planted fault below,
+   because the DAC's droop after a step that turns bits off has the opposite sign and hid part of the
+   loop's error. The design target of 15.6 nA (1/16 LSB) is therefore met by the DAC over whole
+   conversions at every corner, but not by the loop's recovery from the clamp at ss_hot_highrc and
+   ss_cold, which this change did not touch.
+
+Mismatch samples drawn anew
+   The four devices added to the bias cell change the order in which ngspice draws mismatch, so every
+   numbered sample of the mismatch rows is another part than before: in the CI run of commit 14278c4
+   the offset before trim lay between -176.25 and +178.75 nA (-98.75 to +146.25 nA before), the
+   trimmed offset between -16.25 and +13.75 nA, and the model's trim yield between 0.988 and 0.999
+   (0.999 to 1 before), with 1 to 12 of its 1000 modelled parts whose production trim fails (a scan
+   that is not monotonic or a transition that is not found, with the comparator noise drawn at each
+   decision). The model testbench at tt on the design before the change (commit f55ebd3) and after
+   gave a latch offset of 3.16 mV against 21.17 mV for sample 1, so the draws differ, and the model's
+   yield keeps each sample's comparator offsets for all its instances, which the model's rework is to
+   change.
 
 Planted fault: bit cascodes left on the iref net
    The planted fault dac_cascode_on_iref leaves the bit cascodes' gates on the iref net, the slip of
@@ -1037,6 +1066,32 @@ Threshold of the macro below that of the core
    come later in the session. A longer wait in the testbench would cost about 50 CPU-s a session, so
    the datasheet asks a tester to wait 10 us in test mode before the first read instead, which no
    testbench simulates.
+
+Logic not reset in the simulated tester
+   The simulated tester's macro deck held rst_n low from time zero and released it at 60 ns, before
+   the first rdy edge. In Icarus the logic's reset acts on an edge, so with no falling edge and no rdy
+   edge while rst_n was low its flops started unknown: the sequencer left reset one strobe early and
+   eoc sat at mid-supply in test mode. The normal-conversion run below found it. rst_n now starts
+   high and falls at 20 ns. The offset testbench at tt on samples 1 and 2 gave the same figures
+   before and after (+126.25 and +111.25 nA before trim, +3.75 and -13.75 nA after; runs by hand of
+   ``signoff sim signoff/isar.toml offset --corner tt --samples 2`` on commits dd0422c and 4e3b849),
+   because trim_we holds the first code through the first rdy edge after reset and every decision is
+   registered from the first edge on.
+
+Threshold in normal conversion
+   ``make normal_offset`` trims one mismatch sample at tt in test mode as ``make trim`` does, writes
+   the chosen code with trim_we, sets test low and finds the input at which the MSB decision flips in
+   normal conversion. Each probe is a pair of conversions in one session: a history conversion at
+   0.5 LSB (code 0) or 255.5 LSB (code 255), then the probed one. The input steps 5 ns after the
+   strobe that decides bit 0 of the conversion before, so it has the DONE and LOAD cycles before the
+   MSB strobe, and the MSB is read from decision after the probed conversion's first bit strobe and
+   checked against code7 after its DONE. The bisection runs to 0.5 nA. On seed 7 (commit a115e1b,
+   all cells on their schematics) the trim chose code -4 with +13.75 nA in test mode, and the
+   threshold lay +11.41 nA above 32 uA after a conversion at 0 and +12.97 nA after one at full scale,
+   in 232 strobes each. The run took 554 CPU-s (``time``: 550 user and 4 system). Before the DAC's
+   cascodes had their own line, the review found the MSB flipping 45 to 60 nA above 32 uA after a
+   conversion at full scale at ff_hot (0 to 15 after one at 0), on nominal devices; this run is at
+   tt on one sample, and the two histories now differ by 1.6 nA.
 
 Error and noise model
 ---------------------
@@ -1283,6 +1338,68 @@ Runs at the crossings
 
 The five corners leave out three crossings that the specification's ranges allow: ff at 110 C with
 1.71 V, and tt at 0 C and at 110 C.
+
+After the DAC's cascodes moved to their own line, the testbenches that the change touches were run
+there once outside CI on the circuits of commit db7aab1 (the settle runs again on a115e1b, whose
+circuits are the same), with ``signoff sim -j 3
+signoff/isar.toml settle dac bias tia noise startup loop dnl --corner ff_hot --at vdd=1.71`` and the
+same with ``--corner tt --at temp=0,110 --samples 2``. Every row that they feed was met at all three
+crossings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - ff, 110 C, 1.71 V
+     - tt, 0 C
+     - tt, 110 C
+   * - settle: residue_na (31.25)
+     - 4.57
+     - 2.99
+     - 5.31
+   * - loop: pm_deg (60), pm_clamp_deg (55)
+     - 76.1, 59.6
+     - 83.3, 72.9
+     - 81.3, 66.6
+   * - loop: gm_db (10), min_return (0.8)
+     - 29.0, 0.893
+     - 24.9, 0.890
+     - 26.9, 0.903
+   * - bias: pm_deg (60)
+     - 87.0
+     - 89.4
+     - 87.4
+   * - dnl: dnl_lsb (0.5), largest over the samples
+     - 0.138 (10 samples)
+     - 0.101 (2 samples)
+     - 0.080 (2 samples)
+   * - noise: in_rms_na (25)
+     - 17.79
+     - 16.51
+     - 17.72
+   * - startup: time_us (10)
+     - 5.89
+     - 5.99
+     - 5.99
+   * - tia: gbw_mhz (50), settle_ns (230)
+     - 70.1, 118.1
+     - 76.2, 130.0
+     - 61.9, 150.4
+   * - tia: clamp margins low and high (0.15 V)
+     - 0.327, 0.295
+     - 0.291, 0.355
+     - 0.244, 0.315
+   * - dac: gain_error_pct (0.1), rout_lsb (0.1)
+     - 0.0156, 0.00054
+     - 0.0057, 0.00054
+     - 0.0232, 0.00061
+   * - dac: kick_abs_na (0.1), trim_step_error_pct (50)
+     - 0.0082, 0.99
+     - 0.0006, 1.65
+     - 0.0082, 0.99
+
+The offset, trimmed sweep, decision, sweep and model testbenches were not rerun at the crossings
+after this change.
 
 After the compensation change, the 32-unit reference, the start-up kick and the mirrored preamp,
 the block testbenches and the loop, settle, start-up, noise and DNL testbenches were run there once

@@ -56,50 +56,52 @@ The tia, preamp and latch are drawn in Magic, and every converter figure below i
 their extracted netlists (C only); the DAC array, the trim DAC and the bias cell stay schematic, as
 the specification allows, so signoff labels these rows "met on the schematic". The DNL row is the
 DAC into the extracted tia. The figures are those of the run of `.ci/run` on a clean clone of commit
-3383e35 (`signoff run signoff/isar.toml`, SIGNOFF PASS, 35 of 35 rows met, and 3 of 3 planted faults
+14278c4 (`signoff run signoff/isar.toml`, SIGNOFF PASS, 35 of 35 rows met, and 4 of 4 planted faults
 caught). doc/datasheet.rst gives every row with its source and the run, and was made from the same
 run.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Codes at 12 inputs, untrimmed, tt | within 1 LSB | 0 LSB | tt |
-| Codes at 12 inputs, trimmed, five corners | within 1 LSB | 1 LSB | ss_hot_lowrc |
-| Offset after trim, 4 samples at five corners | at most 62.5 nA | 16.25 nA | ss_hot_highrc sample 4 |
-| Offset before trim (reported) | none | 146.25 nA largest | ff_hot sample 3, 20 samples |
-| Offset with the 27 C trim code (reported) | none | 32.5 nA largest | ss_hot_lowrc sample 4, 20 samples |
+| Codes at 12 inputs, trimmed, five corners | within 1 LSB | 1 LSB | tt, ss_hot_lowrc, ss_hot_highrc |
+| Offset after trim, 4 samples at five corners | at most 62.5 nA | 16.25 nA | ff_hot sample 4 |
+| Offset before trim (reported) | none | 178.75 nA largest | ff_hot sample 1, 20 samples |
+| Offset with the 27 C trim code (reported) | none | 32.5 nA largest | ff_hot sample 3, 20 samples |
 | Wrong decisions after a full-scale step | 0 | 0 | five corners |
 | Balanced decisions after a step with more than one rdy edge | 0 | 0 | five corners |
-| Residue at the strobe one clock after a DAC step, against the settled residue | at most 31.25 nA | 28.7 nA | ff_hot |
+| Residue at every strobe of whole conversions from both ends and both histories, and one clock after a step from rest, against the settled residue | at most 31.25 nA | 26.7 nA (whole conversions 9.0 nA, ff_hot) | ss_hot_highrc, step from rest at 255 to 64 |
 | Start-up time from vdd at 1.70 V, rst_n released 0.5 us later | at most 10 us | 5.99 us | tt (run at tt, ss_cold, ff_hot) |
-| Loop phase margin at every crossing, clamps off, codes 0 and 255 | at least 60 deg | 75.1 deg | ss_hot_lowrc |
+| Loop phase margin at every crossing, clamps off, codes 0 and 255 | at least 60 deg | 75.0 deg | ss_hot_lowrc |
 | Loop gain margin, clamps off | at least 10 dB | 23.1 dB | ss_cold |
 | Loop minimum of abs(1 + L), clamps off | at least 0.8 | 0.874 | ss_cold |
 | Loop phase margin, 1 to 30 uA in a clamp | at least 55 deg | 57.9 deg | ss_hot_lowrc |
 | Clamp replica loop phase margin | at least 60 deg | 87.0 deg | ff_hot |
-| DNL over 10 samples | at most 0.5 LSB | 0.14 LSB | ss_cold sample 5 |
-| Model threshold against the transistors, 2 samples at five corners | at most 20 nA | 0.23 nA | ss_hot_lowrc sample 2 |
-| INL from the model's code density, 200 instances a run | at most 0.5 LSB | 0.24 LSB | tt sample 2 |
-| Supply current over the sweep, analog | at most 800 uA | 319 uA | tt |
-| Supply current with the routed logic's 4.7 uA (8.4 uW from the flow) | at most 800 uA | 323 uA | tt |
-| Input-referred noise to 5 MHz (.noise estimate) | at most 25 nA | 17.8 nA | ss_hot_lowrc |
+| DNL over 10 samples | at most 0.5 LSB | 0.17 LSB | ss_cold sample 8 |
+| Model threshold against the transistors, 2 samples at five corners | at most 20 nA | 0.23 nA | ss_hot_lowrc sample 1 |
+| INL from the model's code density, 200 instances a run | at most 0.5 LSB | 0.25 LSB | ss_hot_lowrc sample 1 |
+| Supply current over the sweep, analog | at most 800 uA | 321 uA | tt |
+| Supply current with the routed logic's 4.7 uA (8.4 uW from the flow) | at most 800 uA | 326 uA | tt |
+| Input-referred noise to 5 MHz (.noise estimate) | at most 25 nA | 17.9 nA | ss_hot_lowrc |
 | Sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus |
 | Routed logic setup and hold slack, slow hot, slow cold and fast Liberty, 5 % derate | at least 0 | 0.278 ns, 0.152 ns | flow |
 | Routed logic routing, antenna, DRC and timing violations | 0 | 0 | flow |
 
 The residue row, the start-up row, the kick row below and the loop rows' limits of 0.8 and 55
 degrees are the project's own, not the specification's. The model testbench also gives, over its ten
-runs, a DNL of 0.19 to 0.38 LSB over its instances, a trim yield of 0.999 to 1 (the share of 1000
-modelled parts within 62.5 nA after trim; the misses are parts whose trim scan is not monotonic
-because of comparator noise of 11.1 to 12.4 nA rms) and parameters measured on transistors of the
-same sample. Its threshold check still compares the converter with its own DC balance, so it cannot
+runs, a DNL of 0.23 to 0.34 LSB over its instances, a trim yield of 0.988 to 0.999 (the share of
+1000 modelled parts within 62.5 nA after trim; the misses are parts whose modelled trim fails, with
+comparator noise of 11.2 to 12.5 nA rms drawn at each decision) and parameters measured on
+transistors of the same sample. The bias cell's new devices changed the order of the mismatch draw,
+so each numbered sample is another part than in earlier runs (0.999 to 1 before);
+doc/design_notes.rst, "Mismatch samples drawn anew", gives the figures. Its threshold check still compares the converter with its own DC balance, so it cannot
 fail; doc/design_review.rst lists that and the model's other open findings.
 
 The block rows of the same run are met at all five corners: preamplifier gain 38.3 to 85.1 (at
 least 20) with its common mode 0.44 to 0.58 V below vdd, latch rdy counts with a clock-to-rdy delay
 of at most 4.28 ns (ss_cold, limit 5 ns), op-amp gain-bandwidth of at least 54.8 MHz, clamp rail
 margins of at least 0.161 V (ss_hot_highrc, limit 0.15 V), settling in at most 184.5 ns, DAC gain
-error at most 0.011 %, the DAC's start-up kick at most 0.008 nA into the gate line in operation
-(limit 0.1 nA) and trim steps within 1.7 %. The drawn cells' own configurations end SIGNOFF PASS in
+error at most 0.023 %, the DAC's start-up kick at most 0.008 nA into the gate line in operation
+(limit 0.1 nA) and trim steps within 2.3 %. The drawn cells' own configurations end SIGNOFF PASS in
 the same run, with zero DRC errors, an LVS match and their locked rows on the extracted netlist:
 
 | Cell | Size | Wiring capacitance | Locked row | Worst |
@@ -110,18 +112,29 @@ the same run, with zero DRC errors, an LVS match and their locked rows on the ex
 | sar_logic (routed, OpenROAD) | 67 x 67 um die, 1732 um2 of cells | | slack at least 0 | 0.152 ns hold |
 
 The transimpedance stage has Rf of 17 kOhm with Cf of 1.7 pF and no capacitor on the summing node,
-and the DAC's reference is 32 units on an 8 uA iref; doc/design_notes.rst gives the reasons and the
-figures before and after. The thinnest margins are the residue at the strobe at ff_hot (92 % of its
-limit, the DAC's gate line recovering after the step) and the clamped phase margin at ss_hot_lowrc.
-The block, loop, settle, start-up, noise and DNL testbenches were also run once outside CI at the
-three crossings that the corners leave out (ff at 110 C and 1.71 V, tt at 0 C and 110 C) on commit
-3383e35, and every row that they feed was met there; the offset, trimmed sweep, decision, sweep and
-model testbenches were last run at the crossings on the earlier design. doc/design_notes.rst gives
-those runs and figures. The routed logic was not compared against its
-netlist, because the stock flow's LVS step does not run in this installation.
+and the DAC's reference is 32 units on an 8 uA iref. The DAC's cascodes, the reference's among them,
+take their gate from a line of their own (dac_vcas), which the bias cell holds with a cascode replica
+and a MIM capacitor, so a bit that switches no longer disturbs the units' gate line: in a conversion
+climbing from code 0 the DAC was up to 60.3 nA short at the strobe at ff_hot with the cascodes on the
+iref net, and is within 9.0 nA now. doc/design_notes.rst gives the reasons and the figures before
+and after. The thinnest margins are the residue at the strobe at ss_hot_highrc (85 % of its limit,
+the loop's recovery from the clamp after a step from rest at code 255; whole conversions stay within
+9.0 nA at every corner, against a design target of 15.6 nA) and the clamped phase margin at
+ss_hot_lowrc. The testbenches that the DAC's rework touches (block, loop, settle, start-up, noise
+and DNL) were run once outside CI at the three crossings that the corners leave out (ff at 110 C and
+1.71 V, tt at 0 C and 110 C) on the circuits of commit db7aab1, and every row that they feed was met
+there; the offset, trimmed sweep, decision, sweep and model testbenches were last run at the
+crossings on an earlier design. doc/design_notes.rst gives those runs and figures. The routed logic
+was not compared against its netlist, because the stock flow's LVS step does not run in this
+installation.
 
-Rows that are not met or not built are listed in signoff/pending, which `make test` prints; it is
-empty.
+In normal conversion the mid-scale threshold of one trimmed sample (seed 7, tt, all cells on their
+schematics, `make normal_offset` on commit a115e1b) was +11.41 nA after a conversion at code 0 and
++12.97 nA after one at full scale, against +13.75 nA measured in test mode by the trim.
+
+Rows that are not met or not built are listed in signoff/pending, which `make test` prints. It lists
+the drawn DAC array, trim DAC and bias cell and the hard macro, whose locked rows no configuration
+runs yet.
 
 ## Commands
 
@@ -132,24 +145,26 @@ A fresh machine needs two commands:
 | `make typ` | Builds the netlists, the layouts and the sequencer, runs the conversion sweep at tt and prints the 12 codes against the ideal ones. |
 | `make test` | Builds everything from source, runs the Python tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending. |
 
-Further targets are `make layout` (the drawn cells into build/layout/, with `make layout_pictures` for
-doc/layout_tia.png, doc/layout_preamp.png and doc/layout_latch.png), `make corners` (every corner
-and the mismatch runs of the converter and block testbenches), `make trim SEED=7` (the production
-trim on one mismatch sample at tt, printing the pre-trim offset, the chosen code and the post-trim
-offset), `make model SEED=7` (the error and noise model of one sample at tt: its parameters from the
-block runs, its threshold against one transistor run, its code-density INL and DNL, its trim yield
-and noise, and the plots doc/model_linearity.png and doc/model_trim_offsets.png), `make flow` (the
-sequencer through the PDK's stock OpenROAD flow on sky130_fd_sc_hd, with `make flow_picture` for
-doc/layout_sar_logic.png) and `make datasheet` (doc/datasheet.rst and its plots from the signoff run
-in build/, running `signoff run` first where build/ holds none, and `make model` where its plot is
-missing; `RUN="..."` names the run in the datasheet). `make trim` and `make model` start ngspice
-without signoff's `set ngbehavior=hsa`, which changes the mismatch draw, so their seed 7 is none of
-signoff's samples.
+Further targets are `make layout` (the drawn cells into build/layout/, with `make layout_pictures`
+for doc/layout_tia.png, doc/layout_preamp.png and doc/layout_latch.png), `make corners` (every
+corner and the mismatch runs of the converter and block testbenches), `make trim SEED=7` (the
+production trim on one mismatch sample at tt, printing the pre-trim offset, the chosen code and the
+post-trim offset), `make model SEED=7` (the error and noise model of one sample at tt: its
+parameters from the block runs, its threshold against one transistor run, its code-density INL and
+DNL, its trim yield and noise, and the plots doc/model_linearity.png and
+doc/model_trim_offsets.png), `make normal_offset SEED=7` (the same trim, then the mid-scale
+threshold in normal conversion after a conversion at code 0 and after one at full scale, about 9 CPU
+minutes), `make flow` (the sequencer through the PDK's stock OpenROAD flow on sky130_fd_sc_hd, with
+`make flow_picture` for doc/layout_sar_logic.png) and `make datasheet` (doc/datasheet.rst and its
+plots from the signoff run in build/, running `signoff run` first where build/ holds none, and `make
+model` where its plot is missing; `RUN="..."` names the run in the datasheet). `make trim` and `make
+model` start ngspice without signoff's `set ngbehavior=hsa`, which changes the mismatch draw, so
+their seed 7 is none of signoff's samples.
 
 CI runs `.ci/run`, which installs make and patch where they are missing, checks for the tools,
 installs the pinned Python packages and calls `make test`. The run on a clean clone of commit
-3383e35, with an empty HOME and the shared lock beside it, took 1162 s on 8 cores and 137.0 CPU
-minutes (135.8 user and 1.2 system), against a budget of 180. The first cut's run, of commit abe4945, took 266 CPU minutes;
+14278c4, with an empty HOME and the shared lock beside it, took 1492 s on 8 cores and 144.6 CPU
+minutes (142.5 user and 2.1 system), against a budget of 180. The first cut's run, of commit abe4945, took 266 CPU minutes;
 doc/design_notes.rst gives the CPU time of each testbench and what made them cheaper.
 
 ## Sign-off
