@@ -4,13 +4,12 @@
 import argparse
 import math
 import re
-import resource
 import sys
 from dataclasses import dataclass
 
 from offset import trim
 from tester import (DRIVE_DELAY, FIRST_STROBE, MAX_STEP, PERIOD, READ_AFTER, Session, SimulationError,
-                    Tester, report_cpu, standalone_files)
+                    Tester, report_cpu, simulation_cpu, standalone_files)
 
 from isar.transition import LSB_UA, TransitionError, offset_na
 from isar.trim import NEAR_UA, TARGET_UA, WINDOW_UA, TrimLogError
@@ -264,11 +263,6 @@ def threshold_after(tester, history_code, history_ua, trim_code, centre_ua):
     return bracket.threshold_ua, session.strobes
 
 
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
@@ -286,7 +280,7 @@ def main():
         untrimmed = session.transition(0, TARGET_UA - WINDOW_UA, TARGET_UA + WINDOW_UA)
         chosen = trim(session, "tester.log")
         session.close()
-        trim_strobes, trim_cpu = session.strobes, children_cpu()
+        trim_strobes, trim_cpu = session.strobes, simulation_cpu()
         print(f"normal_offset: trim code {chosen.code}, test-mode offset {offset_na(untrimmed):+.1f} nA before trim "
               f"and {chosen.error_na:+.1f} nA after, {trim_strobes} strobes, {trim_cpu:.1f} CPU seconds", flush=True)
 
@@ -294,9 +288,9 @@ def main():
         results = []
         for code, level in HISTORIES:
             print(f"normal_offset: normal conversion after code {code} ({level:.3f} uA)", flush=True)
-            before = children_cpu()
+            before = simulation_cpu()
             threshold, strobes = threshold_after(tester, code, level, chosen.code, chosen.transition_ua)
-            results.append((code, offset_na(threshold), strobes, children_cpu() - before))
+            results.append((code, offset_na(threshold), strobes, simulation_cpu() - before))
     except (SimulationError, TransitionError, TrimLogError, ThresholdError) as error:
         print(f"normal_offset: {error}", file=sys.stderr)
         return 1

@@ -117,12 +117,8 @@ def one_step_deck(tester):
 def chain_deck(tester, codes):
     """The conversions as one transient, the sense current following each code."""
     pins = [f"pwl({pwl})" for pwl in tester._pin_pwls(codes, 8)]
-    points = [f"0 {sense_ua(codes[0]):.6f}u"]
-    for strobe in range(1, len(codes)):
-        if codes[strobe] != codes[strobe - 1]:
-            edge = FIRST_STROBE + (strobe - 1) * PERIOD + DRIVE_DELAY
-            points += [f"{edge:.6g} {sense_ua(codes[strobe - 1]):.6f}u", f"{edge + 0.3e-9:.6g} {sense_ua(codes[strobe]):.6f}u"]
-    lines = core_lines(tester, "settle conversions", pins, f"pwl({' '.join(points)})")
+    sense = tester.driven_pwl([sense_ua(code) for code in codes], "u")
+    lines = core_lines(tester, "settle conversions", pins, f"pwl({sense})")
     stop = FIRST_STROBE + (len(codes) - 1) * PERIOD + 2e-9
     lines += [".control", "set num_threads=1", f"save {' '.join(PROBES)}",
               f"tran 0.1n {stop:.6g} 0 {CHAIN_MAX_STEP:g}"]

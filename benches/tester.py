@@ -56,10 +56,14 @@ def standalone_files(kind, corner, seed):
     return folder, header, netlist
 
 
-def report_cpu(label):
-    """Print the CPU time of the simulations that this run has waited for."""
+def simulation_cpu():
+    """CPU seconds of the simulations that this run has waited for."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"{label}: simulations used {usage.ru_utime + usage.ru_stime:.1f} CPU seconds", flush=True)
+    return usage.ru_utime + usage.ru_stime
+
+
+def report_cpu(label):
+    print(f"{label}: simulations used {simulation_cpu():.1f} CPU seconds", flush=True)
 
 
 class Tester:
@@ -221,16 +225,21 @@ class Tester:
 
     def _pin_pwls(self, codes_per_strobe, bits):
         """Pin levels as PWL text, LSB first, changing 5 ns after the strobe before, as the sequencer would."""
-        pwls = []
-        for bit in range(bits):
-            levels = [((code % (1 << bits)) >> bit & 1) * self.vdd for code in codes_per_strobe]
-            points = [f"0 {levels[0]:g}"]
-            for strobe in range(1, len(levels)):
-                if levels[strobe] != levels[strobe - 1]:
-                    edge = FIRST_STROBE + (strobe - 1) * PERIOD + DRIVE_DELAY
-                    points += [f"{edge:.6g} {levels[strobe - 1]:g}", f"{edge + 0.3e-9:.6g} {levels[strobe]:g}"]
-            pwls.append(" ".join(points))
-        return pwls
+        return [self.driven_pwl([((code % (1 << bits)) >> bit & 1) * self.vdd for code in codes_per_strobe])
+                for bit in range(bits)]
+
+    @staticmethod
+    def driven_pwl(levels, unit=""):
+        """PWL text of one level a strobe, changing in 0.3 ns from 5 ns after the strobe before."""
+        def text(level):
+            return f"{level:.6f}{unit}" if unit else f"{level:g}"
+
+        points = [f"0 {text(levels[0])}"]
+        for strobe in range(1, len(levels)):
+            if levels[strobe] != levels[strobe - 1]:
+                edge = FIRST_STROBE + (strobe - 1) * PERIOD + DRIVE_DELAY
+                points += [f"{edge:.6g} {text(levels[strobe - 1])}", f"{edge + 0.3e-9:.6g} {text(levels[strobe])}"]
+        return " ".join(points)
 
     @staticmethod
     def staircase(levels_ua):
