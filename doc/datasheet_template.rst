@@ -597,12 +597,14 @@ Error and noise model
 
 The Python model (isar/model.py) holds the DAC bit currents with their unit mismatch and the 32-unit
 reference, the comparator offset of the op-amp, preamplifier and latch referred to the input, the
-comparator noise and the trim DAC. The model testbench measures every parameter with its own block
-runs at the same corner and mismatch sample, and compares the comparator threshold that the model
-predicts with the threshold of the transistors. Over {model_runs} runs the worst disagreement is
-{model_threshold_worst} at {model_threshold_where}, against 20 nA. The transistor threshold is bisected
-in a window of 40 nA centred on the prediction down to a bracket of 0.156 nA, so 0.078 nA, half that
-bracket, is the least disagreement that the testbench can report.
+comparator noise and the trim DAC. The model testbench measures these parameters in the converter's
+own deck at the same corner and mismatch sample. The model takes its mid-scale threshold from the
+converter's own DC balance in the same session, so the comparison with the transistors cannot fail,
+and the agreement of a model built from blocks simulated on their own is not shown. Over
+{model_runs} runs the worst disagreement is {model_threshold_worst} at {model_threshold_where},
+against 20 nA. The transistor threshold is bisected in a window of 40 nA centred on the prediction
+down to a bracket of 0.156 nA, so 0.078 nA, half that bracket, is the least disagreement that the
+testbench can report.
 
 Over many drawn instances the model gives the code-density INL and DNL and the trim yield, which is
 the share of instances whose offset after the production trim is at most 62.5 nA. The worst INL is

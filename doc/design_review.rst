@@ -480,3 +480,9 @@ runs are those of the CI run named in the README unless a row says otherwise.
      - Not repaired yet: a command testbench is to take the summing node's capacitance from the
        extracted macro and rerun the loop testbench with it.
      - not yet covered.
+   * - 42
+     - The datasheet showed the model threshold row as met against the transistors, though the
+       check cannot fail.
+     - minor
+     - The datasheet's status and text, and the README's row, say so.
+     - no test; the datasheet generator prints the status.

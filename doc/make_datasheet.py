@@ -45,6 +45,8 @@ STEP = re.compile(r"(?m)^step (\d+) to (\d+), (?:residue ([+-]\d+) nA|balanced):
                   r"(?:, (right|wrong))?\s*$")
 PLACEHOLDER = re.compile(r"\{([a-z][a-z0-9_]*)\}")
 FIGURE_BLOCK = re.compile(r"(?m)^\.\. figure:: \{([a-z0-9_]+)\}\n(?:(?:[ \t]+\S.*)?\n)*?(?=\S|\Z)")
+# rows whose check cannot fail, with what the status says beside "met"
+CANNOT_FAIL = {"model_threshold": "but the check cannot fail (Error and noise model)"}
 
 sys.path.insert(0, str(ROOT / "benches"))
 import decision as decision_bench  # noqa: E402
@@ -271,6 +273,8 @@ def row_fields(spec, values, figures, judged, notes, source, draft):
             raise DatasheetError(f"report.json does not judge row {name}")
         state = judged[name]
         status = {"pass": "met"}.get(state, "not met" if rows else "not measured")
+    if status == "met" and name in CANNOT_FAIL:
+        status = f"met, {CANNOT_FAIL[name]}"
     fields = {"limit": limit_text(spec), "source": source, "status": status}
     if not rows:
         if not draft:

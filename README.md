@@ -77,7 +77,7 @@ run.
 | Loop phase margin, 1 to 30 uA in a clamp | at least 55 deg | 57.9 deg | ss_hot_lowrc |
 | Clamp replica loop phase margin | at least 60 deg | 87.0 deg | ff_hot |
 | DNL over 10 samples | at most 0.5 LSB | 0.17 LSB | ss_cold sample 8 |
-| Model threshold against the transistors, 2 samples at five corners | at most 20 nA | 0.23 nA | ss_hot_lowrc sample 1 |
+| Model threshold against the transistors, 2 samples at five corners | at most 20 nA | 0.23 nA (cannot fail, see below) | ss_hot_lowrc sample 1 |
 | INL from the model's code density, 200 instances a run | at most 0.5 LSB | 0.25 LSB | ss_hot_lowrc sample 1 |
 | Supply current over the sweep, analog | at most 800 uA | 321 uA | tt |
 | Supply current with the routed logic's 4.7 uA (8.4 uW from the flow) | at most 800 uA | 326 uA | tt |
